@@ -1,0 +1,86 @@
+Nukline ac: transimpedance, bandwidth and input resistance
+.include ../circuits/afe.sp
+.include photodiode.sp
+
+* Supplies
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* Photodiode and coil
+* Rshort is altered to a short for the second run.
+Vdrive drive 0 dc 0 ac 1
+Xpd vdda anode drive photodiode
+Xcoil anode coilend coil
+Rshort anode coilend 1g
+Vsense coilend in dc 0
+
+* Front end, code 32, comparator idle
+Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmpen cmp afe
+Vhigh high 0 {vddd}
+Rcode5 high code5 100
+Rcode4 code4 0 100
+Rcode3 code3 0 100
+Rcode2 code2 0 100
+Rcode1 code1 0 100
+Rcode0 code0 0 100
+Rswap swap 0 100
+Rcmpen cmpen 0 100
+Rclk clk 0 100
+
+* Limiting amplifier load
+Cloadp outp 0 50f
+Cloadn outn 0 50f
+
+.control
+set num_threads=1
+save outp outn in vsense#branch
+
+* Ladder in place
+ac dec 50 10meg 30g
+let zt = (v(outp) - v(outn))/1u
+let ztdb = db(zt)
+let zin = v(in)/i(vsense)
+let rezin = real(zin)
+let ztmid = -1000
+meas ac ztmid find ztdb at=100meg
+let rinmid = -1000
+meas ac rinmid find rezin at=100meg
+let ztrel = ztdb - ztmid
+let fcut = -1
+meas ac fcut when ztrel=-3 fall=1
+
+* Figures, each only from a measure that succeeded
+if ztmid > 0
+  echo "zt_dbohm = $&ztmid"
+else
+  echo "error: transimpedance at 100 MHz not measured"
+end
+if fcut > 0
+  let bw = fcut/1e9
+  echo "bw_ghz = $&bw"
+else
+  echo "error: -3 dB point not found with the coil"
+end
+if rinmid > 0
+  echo "rin_ohm = $&rinmid"
+else
+  echo "error: input resistance not measured"
+end
+
+* Coil shorted
+alter rshort = 1m
+ac dec 50 10meg 30g
+let ztdbshort = db((v(outp) - v(outn))/1u)
+let ztmidshort = -1000
+meas ac ztmidshort find ztdbshort at=100meg
+let ztrelshort = ztdbshort - ztmidshort
+let fcutshort = -1
+meas ac fcutshort when ztrelshort=-3 fall=1
+if fcutshort > 0
+  let bwshort = fcutshort/1e9
+  echo "bw_shorted_ghz = $&bwshort"
+else
+  echo "error: -3 dB point not found with the coil shorted"
+end
+.endc
+.end

@@ -1,0 +1,63 @@
+* Nukline top bench: power-up, offset calibration with the photodiode dark, then PRBS7 at 10 Gb/s
+.include ../circuits/afe.sp
+.include ../circuits/coil.sp
+.include photodiode.sp
+.include cal_logic.inc
+.include prbs7.inc
+
+* Supplies
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* Photodiode and input coil
+Xphotodiode vdda anode drive photodiode
+Xcoil anode in coil
+
+* Receiver, loaded by the next stage's 50 fF a side
+Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmp_en cmp afe
+Cloadp outp 0 50f
+Cloadn outn 0 50f
+
+* Bench clock and reset
+* The clock rises at 10 ns and every 40 ns after, so no edge meets the reset release at 500 ns.
+Vclock clocksource 0 PULSE(0 {vddd} 10n 100p 100p 19.9n 40n)
+Rclock clocksource clk 50
+Vreset resetsource 0 PWL(0 0 500n 0 500.1n {vddd})
+Rreset resetsource rst_n 50
+
+* Calibration logic
+Xlogic vddd clk rst_n cmp code5 code4 code3 code2 code1 code0 swap cmp_en done clip cal_logic_cosim
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(outp) v(outn) v(vdda) v(vddd) v(done) v(clip) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ i(vdda) i(vddd)
+tran 5p 1.3145u 0 500p
+
+* Offsets, before reset release (code 32) and after calibration
+let vdiff = v(outp) - v(outn)
+meas tran untrimmed avg vdiff from=440n to=490n
+meas tran logic_supply find v(vddd) at=400n
+let half = logic_supply / 2
+meas tran done_at when v(done)=$&half rise=1
+let trim_from = done_at + 40n
+meas tran trimmed avg vdiff from=$&trim_from to=1290n
+let code_sum = v(code5)*32 + v(code4)*16 + v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0)
+meas tran code_volts find code_sum at=1290n
+meas tran clip_volts find v(clip) at=1290n
+
+* Power from both supplies while receiving
+let supply = -(v(vdda) * i(vdda) + v(vddd) * i(vddd))
+meas tran supply_w avg supply from=1300n to=1313n
+
+let offset_untrimmed_mv = untrimmed * 1000
+let cal_time_ns = (done_at - 500n) * 1e9
+let offset_trimmed_mv = abs(trimmed) * 1000
+let power_mw = supply_w * 1000
+let final_code = code_volts / logic_supply
+let clip_out = clip_volts / logic_supply
+print offset_untrimmed_mv offset_trimmed_mv cal_time_ns power_mw final_code clip_out
+wrdata top_wave.txt vdiff
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Waveform and loop measurements for the Nukline benches."""

@@ -1,0 +1,101 @@
+# Nukline
+
+Nukline is a 10 Gb/s photodiode receiver front end for a short-reach optical link on IHP SG13G2. It
+takes the current of a 150 fF photodiode and gives a differential voltage with at least 60 dBohm of
+transimpedance over 7 GHz, and it cancels its own output offset at start-up. The photodiode, a 3 nH
+coil outside the core and the TIA input, padded to the same 150 fF, form one constant-k pi section
+(100 ohm, 10.6 GHz cutoff) that the TIA's input resistance terminates. That ladder is what sets the
+bandwidth. Every block is a transistor-level SPICE netlist on the kit's devices, and the calibration
+logic is SystemVerilog cosimulated in ngspice.
+
+```
+                          outside the core            core
+ photodiode ---[ coil 3 nH, 18.85 ohm ]--- in ---> TIA, signal half --- x ---+
+ (150 fF, 10 ohm)                          |       (input padded to 150 fF)   |
+                                           | sinks k Iu                       +--> Cherry-Hooper --+--> outp, outn
+                        DAC, 6 bit --------+                                  |    post-amplifier |    (+50 fF a side)
+                                           | sinks (63 - k) Iu                |                   v
+                  150 fF replica --------- ind --> TIA, dummy half ---- x ---+    swap gates, StrongARM
+                                                                                                   |
+ beta-multiplier bias --> vbn, vcas, idac             calibration logic (d_cosim) <--- cmp --------+
+                                                      ---> code[5:0], swap, cmp_en
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) and comes from one run of
+`signoff run signoff/nukline.toml` on 2026-12-21, which ended SIGNOFF OPEN. The top rows run with five
+fixed-seed mismatch samples at each corner. Corners are tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C,
+worst-case resistors, capacitors and HBTs, vddd 1.08 V) and fast (ff, 2.625 V, 85 C, best case,
+vddd 1.32 V).
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Differential transimpedance at 100 MHz (dBohm) | at least 60 | 64.14 | 62.37 | 64.79 |
+| -3 dB bandwidth with the ladder (GHz) | at least 7 (stretch 9) | 11.90 | 11.96 | 11.74 |
+| -3 dB bandwidth with the coil shorted (GHz) | reported | 9.10 | 8.06 | 10.44 |
+| Input-referred noise, 10 MHz to 10 GHz (uA rms) | at most 1.8 | 1.44 | 1.39 | 1.50 |
+| TIA loop phase margin, worst crossing, signal / dummy half (deg) | at least 50 | 59.1 / 80.1 | 64.1 / 83.2 | 55.7 / 77.6 |
+| Post-amplifier loop phase margin, differential (deg) | at least 50 | 96.6 | 105.9 | 91.8 |
+| Bias current after a 10 ns or 10 us supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
+| Untrimmed output offset over five samples (mV) | reported | -28.4 to 42.2 | -23.7 to 37.2 | -31.6 to 45.4 |
+| Residual offset after calibration, worst sample (mV) | at most 6 | 1.18 | 1.20 | 1.92 |
+| Calibration time after reset release (ns) | at most 1000 | 670 | 670 | 670 |
+| Bit errors on 127 bits of PRBS7, every sample | 0 | 0 | 0 | 0 |
+| Vertical eye, threshold at the mean, no mismatch (mV) | at least 30 at tt | 92.4 | | |
+| Vertical eye over the five samples (mV) | | 90.2 to 93.8 | 73.3 to 77.1 | 97.2 to 100.5 |
+| Power from both supplies while receiving (mW) | at most 50 at tt | 37.3 | | |
+
+The model rows (bandwidth agreement and the model eye), the logic bench, the reset test and the
+OpenROAD flow are not built yet and are listed in `signoff/pending`, with the drawn core, the datasheet
+and three of the four planted faults. The design failures met so far, and two known misses outside the
+locked corners, are in `doc/design_failures.rst`. The review of the architecture is in `doc/design_review.rst`.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the design machines and is the
+project's sign-off. It runs every bench at every corner and sample, holds each figure to the locked
+limits in `signoff/nukline.limits.toml`, and plants the faults listed in `signoff/nukline.toml`. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is in `signoff/pending`.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | builds the logic image and runs the top bench at tt, then prints its table |
+| `make test` | what CI runs: the whole sign-off, the open items and the unit tests |
+| `make dc` | the headroom table (Vbe and TIA levels) at the three corners |
+| `signoff sim signoff/nukline.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
+
+Tools: ngspice 45 with its Icarus bridge (d_cosim, `ivlng`), Icarus Verilog 13, Python 3 with NumPy,
+GNU make, and `signoff`. `.ci/run` installs make and NumPy where they are missing and stops if one of
+the others is absent.
+
+## Blocks
+
+| Block | File | Ports | Current at tt |
+|---|---|---|---|
+| TIA half (signal and dummy) | circuits/tia.sp | vdda vss in fb out x vcas vbn | 4.2 mA each |
+| Cherry-Hooper post-amplifier | circuits/postamp.sp | vdda vss inp inn outp outn fbp fbn vbn | 6.0 mA |
+| Core: two TIA halves, 150 fF replica, post-amplifier | circuits/core.sp | vdda vss in ind outp outn fbsig outsig fbdum outdum fbp fbn vcas vbn | |
+| 6-bit offset DAC, +/-40 uA | circuits/dac.sp | vddd vss inp inn code5..code0 idac | 40 uA |
+| StrongARM comparator with swap gates | circuits/comparator.sp | vdda vddd vss inp inn clk swap cmp | 8 uA at 25 MHz |
+| Beta-multiplier bias | circuits/bias.sp | vdda vss vbn vcas idac | 0.45 mA |
+| Input coil, lumped | circuits/coil.sp | a b | |
+| Analog top | circuits/afe.sp | vdda vddd vss in outp outn clk code5..code0 swap cmp_en cmp | |
+| Calibration logic | rtl/cal_logic.sv | clk rst_n cmp code[5:0] swap cmp_en done clip | |
+
+The analog top joins each loop's break ports (`afe`), and also exists with them open (`afe_open`) for the
+loop bench. Kit standard cells on vddd buffer every logic signal between the logic and the analog
+blocks. The benches are in `benches/`, with the photodiode model (150 fF, 10 ohm, 10 nA dark current)
+and the generated PRBS7 drive. `measure/` holds the eye, bit-error and phase-margin measurements that
+the benches run after ngspice, and `tests/` their unit tests.
+
+## CPU budget
+
+Measured with GNU time around `signoff sim` on 2026-12-21, one corner at a time: a top run takes 59
+CPU-seconds at tt (the slow samples took about 65 each), within the 3 CPU-minutes allowed. The other
+benches take 3 to 6 CPU-seconds (ac, noise), 8 to 9 (loop, with its post) and 9 to 12 a ramp (startup),
+within the 1 CPU-minute allowed. The whole sign-off used 21 CPU-minutes and 3.6 minutes of wall time on
+8 cores.
