@@ -97,5 +97,5 @@ the benches run after ngspice, and `tests/` their unit tests.
 Measured with GNU time around `signoff sim` on 2026-12-21, one corner at a time: a top run takes 59
 CPU-seconds at tt (the slow samples took about 65 each), within the 3 CPU-minutes allowed. The other
 benches take 3 to 6 CPU-seconds (ac, noise), 8 to 9 (loop, with its post) and 9 to 12 a ramp (startup),
-within the 1 CPU-minute allowed. The whole sign-off used 21 CPU-minutes and 3.6 minutes of wall time on
-8 cores.
+within the 1 CPU-minute allowed. The whole of `.ci/run` on a clean clone on 2026-12-21 took 3.4 minutes
+of wall time and 18.4 CPU-minutes on 8 cores, and gave the figures above unchanged.
