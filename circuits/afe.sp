@@ -14,6 +14,7 @@ Xdac vddd vss in ind bcode5 bcode4 bcode3 bcode2 bcode1 bcode0 idac dac
 Xcomparator vdda vddd vss outp outn cmpclk bswap cmpraw comparator
 
 * Logic buffers
+* Smallest kit buffers, because each drives one or two gates a few microns away.
 Xbufcode5 bcode5 code5 vddd vss sg13g2_buf_1
 Xbufcode4 bcode4 code4 vddd vss sg13g2_buf_1
 Xbufcode3 bcode3 code3 vddd vss sg13g2_buf_1

@@ -34,6 +34,7 @@ vddd 1.32 V).
 | Differential transimpedance at 100 MHz (dBohm) | at least 60 | 64.14 | 62.37 | 64.79 |
 | -3 dB bandwidth with the ladder (GHz) | at least 7 (stretch 9) | 11.90 | 11.96 | 11.74 |
 | -3 dB bandwidth with the coil shorted (GHz) | reported | 9.10 | 8.06 | 10.44 |
+| TIA input resistance at 100 MHz (ohm) | at most 100 at slow, for the ladder | 87.1 | 92.6 | 80.1 |
 | Input-referred noise, 10 MHz to 10 GHz (uA rms) | at most 1.8 | 1.44 | 1.39 | 1.50 |
 | TIA loop phase margin, worst crossing, signal / dummy half (deg) | at least 50 | 59.1 / 80.1 | 64.1 / 83.2 | 55.7 / 77.6 |
 | Post-amplifier loop phase margin, differential (deg) | at least 50 | 96.6 | 105.9 | 91.8 |
