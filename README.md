@@ -52,6 +52,24 @@ OpenROAD flow are not built yet and are listed in `signoff/pending`, with the dr
 and three of the four planted faults. The design failures met so far, and two known misses outside the
 locked corners, are in `doc/design_failures.rst`. The review of the architecture is in `doc/design_review.rst`.
 
+## Headroom
+
+`make dc` on 2026-12-21 (schematic, code 32, photodiode dark) gives the TIA levels below. Vbe runs
+about 30 to 70 mV below the estimate the architecture started from, so the slow corner keeps 0.44 V
+across RC instead of 0.28 V. The tightest junction is the post-amplifier's input transistor, whose
+collector sits 0.06 V above its base at slow.
+
+| Level (V) | tt | slow | fast |
+|---|---|---|---|
+| Vbe of Q1 | 0.849 | 0.902 | 0.800 |
+| TIA input | 0.860 | 0.909 | 0.815 |
+| x | 1.857 | 1.934 | 1.785 |
+| vdda - x, across RC | 0.643 | 0.441 | 0.840 |
+| vcas | 1.500 | 1.616 | 1.392 |
+| VCE of Q1 / VCB of the cascode Q2 | 0.644 / 0.357 | 0.709 / 0.318 | 0.582 / 0.393 |
+| VCE of the follower Q3 (largest in the TIA) | 1.216 | 1.141 | 1.297 |
+| Post-amplifier output common mode | 1.343 | 1.243 | 1.451 |
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the design machines and is the
