@@ -10,22 +10,12 @@ Vddd vddd 0 {vddd}
 * Rshort is altered to a short for the second run.
 Vdrive drive 0 dc 0 ac 1
 Xpd vdda anode drive photodiode
-Xcoil anode coilend coil
-Rshort anode coilend 1g
-Vsense coilend in dc 0
+Xcoil anode in coil
+Rshort anode in 1g
 
 * Front end, code 32, comparator idle
 Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmpen cmp afe
-Vhigh high 0 {vddd}
-Rcode5 high code5 100
-Rcode4 code4 0 100
-Rcode3 code3 0 100
-Rcode2 code2 0 100
-Rcode1 code1 0 100
-Rcode0 code0 0 100
-Rswap swap 0 100
-Rcmpen cmpen 0 100
-Rclk clk 0 100
+.include logic_code32.inc
 
 * Limiting amplifier load
 Cloadp outp 0 50f
@@ -33,13 +23,14 @@ Cloadn outn 0 50f
 
 .control
 set num_threads=1
-save outp outn in vsense#branch
+save outp outn in xcoil.loss
 
 * Ladder in place
 ac dec 50 10meg 30g
 let zt = (v(outp) - v(outn))/1u
 let ztdb = db(zt)
-let zin = v(in)/i(vsense)
+* The coil current is read across its 18.85 ohm loss, so no probe sits between the coil and the receiver.
+let zin = v(in)*18.85/(v(xcoil.loss) - v(in))
 let rezin = real(zin)
 let ztmid = -1000
 meas ac ztmid find ztdb at=100meg

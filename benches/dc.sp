@@ -13,16 +13,7 @@ Xcoil anode in coil
 
 * Front end, code 32, comparator idle
 Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmpen cmp afe
-Vhigh high 0 {vddd}
-Rcode5 high code5 100
-Rcode4 code4 0 100
-Rcode3 code3 0 100
-Rcode2 code2 0 100
-Rcode1 code1 0 100
-Rcode0 code0 0 100
-Rswap swap 0 100
-Rcmpen cmpen 0 100
-Rclk clk 0 100
+.include logic_code32.inc
 
 * Limiting amplifier load
 Cloadp outp 0 50f

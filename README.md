@@ -54,9 +54,9 @@ locked corners, are in `doc/design_failures.rst`. The review of the architecture
 
 ## Headroom
 
-`make dc` on 2026-12-21 (schematic, code 32, photodiode dark) gives the TIA levels below. Vbe runs
-about 30 to 70 mV below the estimate the architecture started from, so the slow corner keeps 0.44 V
-across RC instead of 0.28 V. The tightest junction is the post-amplifier's input transistor, whose
+`make dc` on 2026-12-21 (schematic, code 32, photodiode dark) gives the TIA levels below. Vbe of Q1
+sits 31 mV below the architecture's starting estimate at tt and 68 mV below it at slow, and 20 mV above
+it at fast, so the slow corner keeps 0.44 V across RC instead of 0.28 V. The tightest junction is the post-amplifier's input transistor, whose
 collector sits 0.06 V above its base at slow.
 
 | Level (V) | tt | slow | fast |
@@ -67,7 +67,7 @@ collector sits 0.06 V above its base at slow.
 | vdda - x, across RC | 0.643 | 0.441 | 0.840 |
 | vcas | 1.500 | 1.616 | 1.392 |
 | VCE of Q1 / VCB of the cascode Q2 | 0.644 / 0.357 | 0.709 / 0.318 | 0.582 / 0.393 |
-| VCE of the follower Q3 (largest in the TIA) | 1.216 | 1.141 | 1.297 |
+| VCE of Q2 / of the follower Q3 | 1.203 / 1.216 | 1.217 / 1.141 | 1.188 / 1.297 |
 | Post-amplifier output common mode | 1.343 | 1.243 | 1.451 |
 
 ## Sign-off
@@ -116,5 +116,5 @@ the benches run after ngspice, and `tests/` their unit tests.
 Measured with GNU time around `signoff sim` on 2026-12-21, one corner at a time: a top run takes 59
 CPU-seconds at tt (the slow samples took about 65 each), within the 3 CPU-minutes allowed. The other
 benches take 3 to 6 CPU-seconds (ac, noise), 8 to 9 (loop, with its post) and 9 to 12 a ramp (startup),
-within the 1 CPU-minute allowed. The whole of `.ci/run` on a clean clone on 2026-12-21 took 3.4 minutes
-of wall time and 18.4 CPU-minutes on 8 cores, and gave the figures above unchanged.
+within the 1 CPU-minute allowed. The whole of `.ci/run` on a clean clone took 2.2 to 3.4 minutes of wall
+time and 18 to 19 CPU-minutes on 8 cores in its runs of 2026-12-21, and gave the figures above unchanged.
