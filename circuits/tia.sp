@@ -3,7 +3,7 @@
 
 * Input stage and cascode
 XQin col in emit vss npn13G2 Nx=4 $ 0.5 mA a unit at tt keeps fT near 240 GHz and rb low for noise
-XRE emit vss vss rsil w=4u l=1.6u $ 5 ohm, evens the open-loop gain over the current spread
+XRE emit vss vss rhigh w=85u l=0.5u $ 10 ohm, its negative TC lets the open-loop gain follow RF over temperature
 XQcas x vcas col vss npn13G2 Nx=4 $ same density as Qin
 XRC vdda x vss rsil w=1u l=42u $ 300 ohm, 2.1 mA at tt from what the headroom leaves
 
