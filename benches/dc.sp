@@ -30,7 +30,7 @@ let out = v(xafe.outsig)
 let vcas = v(xafe.xtop.vcas)
 let vbn = v(xafe.xtop.vbn)
 let collector = v(xafe.xtop.xcore.xsignal.col)
-let emitter = v(xafe.xtop.xcore.xsignal.emit)
+let emitter = v(xafe.xtop.xcore.xsignal.emit1)
 let follower = v(xafe.xtop.xcore.xsignal.emitf)
 let vbe_q1 = in - emitter
 let vbe_q2 = vcas - collector

@@ -2,26 +2,47 @@
 .subckt tia vdda vss in fb out x vcas vbn
 
 * Input stage and cascode
-XQin col in emit vss npn13G2 Nx=4 $ 0.5 mA a unit at tt keeps fT near 240 GHz and rb low for noise
-XRE emit vss vss rhigh w=85u l=0.5u $ 10 ohm, its negative TC lets the open-loop gain follow RF over temperature
+XQin1 col in emit1 vss npn13G2 Nx=1 $ eight units, 0.26 mA each at tt
+XQin2 col in emit2 vss npn13G2 Nx=1
+XQin3 col in emit3 vss npn13G2 Nx=1
+XQin4 col in emit4 vss npn13G2 Nx=1
+XQin5 col in emit5 vss npn13G2 Nx=1
+XQin6 col in emit6 vss npn13G2 Nx=1
+XQin7 col in emit7 vss npn13G2 Nx=1
+XQin8 col in emit8 vss npn13G2 Nx=1
+XRE1 emit1 vss vss rhigh w=7u l=0.5u $ 80 ohm a unit, 10 ohm in all
+XRE2 emit2 vss vss rhigh w=7u l=0.5u
+XRE3 emit3 vss vss rhigh w=7u l=0.5u
+XRE4 emit4 vss vss rhigh w=7u l=0.5u
+XRE5 emit5 vss vss rhigh w=7u l=0.5u
+XRE6 emit6 vss vss rhigh w=7u l=0.5u
+XRE7 emit7 vss vss rhigh w=7u l=0.5u
+XRE8 emit8 vss vss rhigh w=7u l=0.5u
 XQcas x vcas col vss npn13G2 Nx=4 $ same density as Qin
 XRC vdda x vss rsil w=1u l=42u $ 300 ohm, 2.1 mA at tt from what the headroom leaves
 
 * Follower and level shift
 * RCF drops about 0.3 V so that the follower stays below 1.5 V VCE at fast.
-XQfol colf x emitf vss npn13G2 Nx=2 $ small, to keep x light
+XQfol1 colf x emitf vss npn13G2 Nx=1 $ four units
+XQfol2 colf x emitf vss npn13G2 Nx=1
+XQfol3 colf x emitf vss npn13G2 Nx=1
+XQfol4 colf x emitf vss npn13G2 Nx=1
 XRCF vdda colf vss rsil w=2u l=41.8u $ 150 ohm
 XRLS emitf out vss rsil w=2u l=13u $ 50 ohm, 0.1 V of level shift at 2 mA
 
 * Level-shift sink, 2 mA from vbn
-XQsink1 out vbn sink1 vss npn13G2 Nx=10 $ 1 mA
-XRsink1 sink1 vss vss rsil w=1u l=27.84u $ 200 ohm
-XQsink2 out vbn sink2 vss npn13G2 Nx=10 $ 1 mA
-XRsink2 sink2 vss vss rsil w=1u l=27.84u $ 200 ohm
+XQsink1 out vbn sink1 vss npn13G2 Nx=5 $ 0.5 mA
+XRsink1 sink1 vss vss rsil w=1u l=56.7u $ 400 ohm
+XQsink2 out vbn sink2 vss npn13G2 Nx=5
+XRsink2 sink2 vss vss rsil w=1u l=56.7u
+XQsink3 out vbn sink3 vss npn13G2 Nx=5
+XRsink3 sink3 vss vss rsil w=1u l=56.7u
+XQsink4 out vbn sink4 vss npn13G2 Nx=5
+XRsink4 sink4 vss vss rsil w=1u l=56.7u
 
 * Feedback
 XRF fb in vss rsil w=0.5u l=71.5u $ 980 ohm, sets Rin near 90 ohm at tt
-XCF fb in cap_cmim w=1.77u l=1.77u $ 5 fF of phase lead for the last loop crossing near 15 GHz
+XCF fb in cap_cmim w=2.45u l=2.45u $ 5 fF of phase lead for the last loop crossing near 15 GHz
 
 * Input padding
 * The pad brings the input to 150 fF at tt with the loop open, counting 3 fF for the DAC output.
