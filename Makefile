@@ -5,7 +5,11 @@ PYTHON ?= python3
 CONFIG := signoff/nukline.toml
 CORNERS := tt slow fast
 
-.PHONY: all top cosim dc unit test clean
+CORNER ?= tt
+SAMPLES ?= 30
+PARTS ?= all,families,groups
+
+.PHONY: all top cosim dc offset-table unit test clean
 
 all: top
 
@@ -24,6 +28,10 @@ top: cosim
 # Headroom table: Vbe and TIA levels at each corner
 dc:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --samples 0 || exit 1; done
+
+# Untrimmed offset by device family and HBT group, and the trim reach, at one corner
+offset-table:
+	$(PYTHON) benches/offset_table.py --corner $(CORNER) --samples $(SAMPLES) --parts $(PARTS)
 
 # Generated PRBS7 drive
 benches/prbs7.inc: measure/prbs.py
