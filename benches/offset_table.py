@@ -14,7 +14,8 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure.offsets import OffsetError, compact_names, hbt_groups, read_cells, read_results, reach, summarize, without_mismatch
+from measure.offsets import (OffsetError, compact_names, hbt_groups, read_cells, read_results, reach, summarize,
+                             without_mismatch)
 
 KIT = "ihp-sg13g2"
 MAX_JOBS = 2
@@ -200,8 +201,9 @@ def prepare(corner, samples, parts, folder):
     plain = write_netlists(os.path.join(folder, "netlists", "plain"), circuits)
     runs, groups = [], {}
     for label, families, keep, codes in plan(parts):
-        netlists = plain if keep is None else write_netlists(os.path.join(folder, "netlists", slug(label)), circuits, keep)
+        netlists = plain
         if keep is not None:
+            netlists = write_netlists(os.path.join(folder, "netlists", slug(label)), circuits, keep)
             groups[label] = keep
         for sample in range(1, samples + 1):
             run_folder = os.path.join(folder, slug(label), f"sample_{sample}")
@@ -223,7 +225,8 @@ def execute(runs, jobs):
 
 def describe(corner):
     devices = [f"MOS {corner['process']}"]
-    devices += [f"{family} {corner[family]}" for family in ("hbt", "res", "cap") if family in corner]
+    devices += [f"{label} {corner[family]}" for family, label in (("hbt", "HBT"), ("res", "res"), ("cap", "cap"))
+                if family in corner]
     return ", ".join(devices + [f"{corner['vdd']} V", f"{corner['temp']} C"])
 
 
@@ -235,12 +238,16 @@ def table(corner, samples, runs, groups, date):
     lines = [
         f"Untrimmed output offset v(outp) - v(outn) at code 32, photodiode dark, outputs loaded with 50 fF. "
         f"Schematic, corner {corner['name']} ({describe(corner)}), "
-        f"{samples} fixed-seed samples, operating point, {date}.",
+        f"{samples} fixed-seed samples, operating point, {date}. "
+        f"With every mismatch on, sample N is the draw of signoff's sample N.",
         "",
     ]
     by_mode = {}
     for run in runs:
         by_mode.setdefault(run.mode, []).append(run)
+    if set(by_mode) - {"Every device"}:
+        lines[0] += (" The other rows draw afresh from the same seeds, so their samples are other devices than "
+                     "with every mismatch on, and the rows add in quadrature only within their sampling error.")
 
     def summary(mode, name="code32_mv"):
         return summarize({run.sample: run.value(name) for run in by_mode[mode]})
@@ -257,11 +264,13 @@ def table(corner, samples, runs, groups, date):
         lines.append("")
 
     if groups:
-        ranked = sorted(groups, key=lambda mode: -(summary(mode).sigma if summary(mode).sigma == summary(mode).sigma
-                                                   else float("inf")))
+        results = {mode: summary(mode) for mode in groups}
+
+        # Failed groups first, then the largest sigma
+        ranked = sorted(groups, key=lambda mode: (results[mode].sigma == results[mode].sigma, -results[mode].sigma))
         lines += ["| HBT mismatch on alone | Instances | Mean (mV) | Sigma (mV) | Samples |", "|---|---|---|---|---|"]
         for mode in ranked:
-            result = summary(mode)
+            result = results[mode]
             names = compact_names([instance.name for instance in groups[mode]])
             lines.append(f"| {mode} | {names} | {number(result.mean)} | {number(result.sigma, 2)} | {counted(result)} |")
         lines.append("")
@@ -276,13 +285,13 @@ def table(corner, samples, runs, groups, date):
                 reaches[run.sample] = run.error
                 continue
             reaches[run.sample] = reach(run.values["code0_mv"], run.values["code63_mv"])
-            lines.append(f"| {run.sample} | {run.values['code32_mv']:.1f} | {run.values['code0_mv']:.1f} "
-                         f"| {run.values['code63_mv']:.1f} | {reaches[run.sample]:.1f} |")
+            figures = [run.values[name] for name in ("code32_mv", "code0_mv", "code63_mv")] + [reaches[run.sample]]
+            lines.append(f"| {run.sample} | " + " | ".join(number(value) for value in figures) + " |")
         measured = {sample: value for sample, value in reaches.items() if not isinstance(value, str)}
         lines.append("")
         if measured:
             worst = min(measured, key=measured.get)
-            lines.append(f"Smallest reach: {measured[worst]:.1f} mV (sample {worst}, over {len(measured)} of "
+            lines.append(f"Smallest reach: {number(measured[worst], 2)} mV (sample {worst}, over {len(measured)} of "
                          f"{len(reaches)} samples).")
         else:
             lines.append("Smallest reach: every run failed.")

@@ -142,7 +142,7 @@ class FailedRun(unittest.TestCase):
         text = runner.table(corner, 3, runs, {}, "today")
         self.assertIn("| Every device | failed | failed | 1 of 3 |", text)
         self.assertIn("| 2 | failed | failed | failed | failed |", text)
-        self.assertIn("Smallest reach: 25.3 mV (sample 1, over 1 of 3 samples)", text)
+        self.assertIn("Smallest reach: 25.33 mV (sample 1, over 1 of 3 samples)", text)
         self.assertIn("Failed runs (2 of 3)", text)
 
 

@@ -85,6 +85,7 @@ failed is in `signoff/pending`.
 | `make` | builds the logic image and runs the top bench at tt, then prints its table |
 | `make test` | what CI runs: the whole sign-off, the open items and the unit tests |
 | `make dc` | the headroom table (Vbe and TIA levels) at the three corners |
+| `make offset-table CORNER=tt SAMPLES=30` | the untrimmed offset's sigma by device family and by HBT group, and the trim reach of each sample (`PARTS=all` for every mismatch alone) |
 | `signoff sim signoff/nukline.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
 
 Tools: ngspice 45 with its Icarus bridge (d_cosim, `ivlng`), Icarus Verilog 13, Python 3 with NumPy,
