@@ -1,4 +1,6 @@
 * Cherry-Hooper post-amplifier
+* Loads and feedback are rppd and the degeneration rsil, so the gain goes as rppd over rsil and
+* cancels the temperature and process drift of the TIA's rsil feedback resistor.
 .subckt postamp vdda vss inp inn outp outn fbp fbn vbn
 
 * Degenerated input pair
@@ -22,7 +24,7 @@ XRloadb vdda inb vss rppd w=6u l=6.69u $ 300 ohm
 
 * Feedback
 * About 0.65 mA flows from ina to outp at DC, so the output sinks are sized for it.
-XRfba fbp ina vss rppd w=4u l=16.76u $ 1.1 kohm
+XRfba fbp ina vss rppd w=4u l=16.76u $ 1.1 kohm, wide for matching
 XRfbb fbn inb vss rppd w=4u l=16.76u $ 1.1 kohm
 
 * Gain stage

@@ -2,6 +2,8 @@
 .subckt tia vdda vss in fb out x vcas vbn
 
 * Input stage and cascode
+* RE is rhigh because its negative TC makes the open-loop gain rise with temperature, as RF does,
+* which holds the input resistance closer to the ladder's 100 ohm.
 XQin1 col in emit1 vss npn13G2 Nx=1 $ eight units, 0.26 mA each at tt
 XQin2 col in emit2 vss npn13G2 Nx=1
 XQin3 col in emit3 vss npn13G2 Nx=1
@@ -10,7 +12,7 @@ XQin5 col in emit5 vss npn13G2 Nx=1
 XQin6 col in emit6 vss npn13G2 Nx=1
 XQin7 col in emit7 vss npn13G2 Nx=1
 XQin8 col in emit8 vss npn13G2 Nx=1
-XRE1 emit1 vss vss rhigh w=7u l=0.5u $ 80 ohm a unit, 10 ohm in all
+XRE1 emit1 vss vss rhigh w=7u l=0.5u $ 120 ohm a unit, 15 ohm in all
 XRE2 emit2 vss vss rhigh w=7u l=0.5u
 XRE3 emit3 vss vss rhigh w=7u l=0.5u
 XRE4 emit4 vss vss rhigh w=7u l=0.5u
@@ -41,12 +43,12 @@ XQsink4 out vbn sink4 vss npn13G2 Nx=5
 XRsink4 sink4 vss vss rsil w=1u l=56.7u
 
 * Feedback
-XRF fb in vss rsil w=0.5u l=71.5u $ 980 ohm, sets Rin near 90 ohm at tt
-XCF fb in cap_cmim w=2.45u l=2.45u $ 5 fF of phase lead for the last loop crossing near 15 GHz
+XRF fb in vss rsil w=0.5u l=71.5u $ 980 ohm, sets Rin near 100 ohm at tt
+XCF fb in cap_cmim w=2.65u l=2.65u $ 10 fF of phase lead for the last loop crossing
 
 * Input padding
 * The pad brings the input to 150 fF at tt with the loop open, counting 3 fF for the DAC output.
-XCpad in vss cap_cmim w=8.15u l=8.15u $ 101 fF
+XCpad in vss cap_cmim w=7.36u l=7.36u $ 83 fF
 
 * Wire estimates
 Cwirein in vss 5f
