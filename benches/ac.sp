@@ -1,4 +1,4 @@
-Nukline ac: transimpedance, bandwidth and input resistance
+Nukline ac: transimpedance, bandwidth, flatness and input resistance
 .include ../circuits/afe.sp
 .include photodiode.sp
 
@@ -40,6 +40,17 @@ let ztrel = ztdb - ztmid
 let fcut = -1
 meas ac fcut when ztrel=-3 fall=1
 
+* Peaking and group delay
+* The phase is unwrapped by cph before it is differentiated, because the ladder and the post-amplifier
+* turn it through more than half a cycle below 30 GHz.
+let ztpeak = -1000
+meas ac ztpeak max ztdb from=100meg to=30g
+let gdps = -deriv(cph(zt))/(2*pi)*1e12
+let gdmax = -1e9
+meas ac gdmax max gdps from=100meg to=7g
+let gdmin = 1e9
+meas ac gdmin min gdps from=100meg to=7g
+
 * Figures, each only from a measure that succeeded
 if ztmid > 0
   echo "zt_dbohm = $&ztmid"
@@ -56,6 +67,21 @@ if rinmid > 0
   echo "rin_ohm = $&rinmid"
 else
   echo "error: input resistance not measured"
+end
+if ztpeak > 0 and ztmid > 0
+  let peaking = ztpeak - ztmid
+  if peaking < 0
+    let peaking = 0
+  end
+  echo "peaking_db = $&peaking"
+else
+  echo "error: peaking not measured"
+end
+if gdmax > -1e9 and gdmin < 1e9
+  let gdvariation = gdmax - gdmin
+  echo "gd_variation_ps = $&gdvariation"
+else
+  echo "error: group delay not measured"
 end
 
 * Coil shorted

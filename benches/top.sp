@@ -13,6 +13,10 @@ Vddd vddd 0 {vddd}
 Xphotodiode vdda anode drive photodiode
 Xcoil anode in coil
 
+* Bench current into the input, zero unless a row sets it
+.param ibench=0
+Ibench 0 in dc {ibench}
+
 * Receiver, loaded by the next stage's 50 fF a side
 Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmp_en cmp afe
 Cloadp outp 0 50f
@@ -51,13 +55,21 @@ meas tran clip_volts find v(clip) at=1290n
 let supply = -(v(vdda) * i(vdda) + v(vddd) * i(vddd))
 meas tran supply_w avg supply from=1300n to=1313n
 
-let offset_untrimmed_mv = untrimmed * 1000
+* Both offsets are judged as magnitudes, and the untrimmed one is also printed with its sign.
+let offset_untrimmed_signed_mv = untrimmed * 1000
+let offset_untrimmed_mv = abs(untrimmed) * 1000
 let cal_time_ns = (done_at - 500n) * 1e9
 let offset_trimmed_mv = abs(trimmed) * 1000
 let power_mw = supply_w * 1000
 let final_code = code_volts / logic_supply
-let clip_out = clip_volts / logic_supply
-print offset_untrimmed_mv offset_trimmed_mv cal_time_ns power_mw final_code clip_out
+print offset_untrimmed_mv offset_untrimmed_signed_mv offset_trimmed_mv cal_time_ns power_mw final_code
+
+* Clip output as a logic level
+let clip_level = 0
+if clip_volts > half
+  let clip_level = 1
+end
+echo "clip = $&clip_level"
 wrdata top_wave.txt vdiff
 .endc
 .end
