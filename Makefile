@@ -5,7 +5,11 @@ PYTHON ?= python3
 CONFIG := signoff/nukline.toml
 CORNERS := tt slow fast
 
-.PHONY: all top cosim dc unit test clean
+CROSSINGS := cold_crossed hot_crossed slow_hot fast_hot_low fast_cold
+CORNER ?= tt
+SAMPLES ?= 30
+
+.PHONY: all top cosim dc trim crossings unit test clean
 
 all: top
 
@@ -25,6 +29,23 @@ top: cosim
 dc:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --samples 0 || exit 1; done
 
+# Trim reach and untrimmed offset at one corner, e.g. make trim CORNER=slow SAMPLES=10
+trim:
+	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --samples $(SAMPLES)
+	cat build/signoff/nukline.sim.trim/spec/table.md
+
+# Whole receiver once at each crossing, outside CI
+# The top bench has no row in crossings.toml, so each crossing's figures are the lines that sim prints.
+crossings: cosim
+	mkdir -p build/crossings
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	  echo "== top at $$corner"; \
+	  $(SIGNOFF) sim signoff/crossings.toml top --corner $$corner --samples 0 > build/crossings/$$corner.txt 2>&1 || status=1; \
+	  cat build/crossings/$$corner.txt; \
+	done; \
+	exit $$status
+
 # Generated PRBS7 drive
 benches/prbs7.inc: measure/prbs.py
 	$(PYTHON) -m measure.prbs > $@
@@ -32,10 +53,14 @@ benches/prbs7.inc: measure/prbs.py
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-# What CI runs: the whole sign-off, the open items and the unit tests
+# What CI runs: the whole sign-off of every configuration, the open items and the unit tests
 test: cosim
 	status=0; \
-	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending || status=1; \
 	$(PYTHON) -m unittest discover -s tests -t . || status=1; \
 	exit $$status
