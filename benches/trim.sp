@@ -40,7 +40,7 @@ set num_threads=1
 save outp outn vddd
 
 * The sample's mismatch stays the same across alter, so the three operating points see one circuit.
-* An operating point that fails leaves the previous plot current, so each plot name is checked.
+* A failed operating point leaves either no new plot or an empty one, so both are checked.
 set failed = 0
 set previous = $curplot
 
@@ -48,6 +48,9 @@ set previous = $curplot
 op
 strcmp unchanged $curplot $previous
 if $unchanged = 0
+  set failed = 1
+end
+if length(v(outp)) < 1
   set failed = 1
 end
 set previous = $curplot
@@ -61,6 +64,9 @@ alter vcode5 dc = 0
 op
 strcmp unchanged $curplot $previous
 if $unchanged = 0
+  set failed = 1
+end
+if length(v(outp)) < 1
   set failed = 1
 end
 set previous = $curplot
@@ -77,6 +83,9 @@ alter vcode0 dc = $high
 op
 strcmp unchanged $curplot $previous
 if $unchanged = 0
+  set failed = 1
+end
+if length(v(outp)) < 1
   set failed = 1
 end
 let top = v(outp) - v(outn)

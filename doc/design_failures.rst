@@ -120,11 +120,15 @@ Open
 at -40 C with slow HBTs and fast rsil gave 59.1 dBohm, below the 60 dBohm of zt_mid, and one at 85 C
 with fast HBTs and slow rsil gave 67.8 dBohm. Post-amplifier loads and feedback in rppd, with the
 degeneration left in rsil, gave 62.7 to 65.5 dBohm over the three corners and both crossings in
-scratch. This is not in the design yet.
+scratch. This is not in the design yet. The crossings configuration now carries the case in its zt_mid
+and rin rows, which read 58.97 dBohm at cold_crossed and an input resistance of 56.3 to 127.5 ohm over
+the five crossings.
 
 **Untrimmed offset spread.** An operating-point bench with ten fixed-seed samples at tt gave an output
 offset sigma of about 23 mV, against the 3 mV of the offset budget. Each npn13G2 instance carries its
 own emitter-area error, so every single-instance transistor in the TIA and the post-amplifier adds
 about 2.5 mV of Vbe sigma. The 15 samples of the top bench still trim to 1.9 mV or less, with untrimmed
 offsets from -31.6 to 45.4 mV. Splitting Q1, Q3, the post-amplifier input pair and the sinks into
-several instances is the planned fix.
+several instances is the planned fix. The trim_reach row now carries the case: on 30 samples at slow
+the untrimmed sigma is 19.5 mV against a trim range of +/-47.8 mV, and sample 12 ends short of zero
+at code 63.

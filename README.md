@@ -78,13 +78,34 @@ limits in `signoff/nukline.limits.toml`, and plants the faults listed in `signof
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is in `signoff/pending`.
 
+Beside the locked rows, `signoff/nukline.toml` holds rows of the project's own that ease nothing: the
+input resistance window (85 to 115 ohm), the trim reach (the output at least 10 mV past zero at code 0
+and at code 63 on 30 samples), the residual offset on those same 30 samples, and the residual offset and
+clip output with 15 uA pushed into or drawn from the input. Peaking and group-delay variation are stretch
+rows. A sample number gives the same mismatch draw in every deck, so the trim and top benches see the
+same 30 circuits.
+
+`signoff/crossings.toml` runs the short benches at five crossings of the specification's ranges, with the
+specification's limits and the trim reach on 10 samples. Its benches and cells must stay the same as
+those of `signoff/nukline.toml`.
+
+| Crossing | MOS | HBT | rsil, rppd, cmim | vdda / vddd (V) | Temperature (C) |
+|---|---|---|---|---|---|
+| cold_crossed | ss | wcs | bcs | 2.375 / 1.08 | -40 |
+| hot_crossed | ff | bcs | wcs | 2.375 / 1.08 | 85 |
+| slow_hot | ss | wcs | wcs | 2.375 / 1.08 | 85 |
+| fast_hot_low | ff | bcs | bcs | 2.375 / 1.08 | 85 |
+| fast_cold | ff | bcs | bcs | 2.625 / 1.32 | -40 |
+
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | builds the logic image and runs the top bench at tt, then prints its table |
-| `make test` | what CI runs: the whole sign-off, the open items and the unit tests |
+| `make test` | what CI runs: the whole sign-off of every configuration in `signoff/`, the open items and the unit tests |
 | `make dc` | the headroom table (Vbe and TIA levels) at the three corners |
+| `make trim CORNER=slow SAMPLES=30` | the trim bench (offset at code 32, reach at codes 0 and 63) at one corner |
+| `make crossings` | the top bench once at each of the five crossings, outside CI |
 | `signoff sim signoff/nukline.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
 
 Tools: ngspice 45 with its Icarus bridge (d_cosim, `ivlng`), Icarus Verilog 13, Python 3 with NumPy,
