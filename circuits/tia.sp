@@ -4,22 +4,14 @@
 * Input stage and cascode
 * RE is rhigh because its negative TC makes the open-loop gain rise with temperature, as RF does,
 * which holds the input resistance closer to the ladder's 100 ohm.
-XQin1 col in emit1 vss npn13G2 Nx=1 $ eight units, 0.26 mA each at tt
+XQin1 col in emit1 vss npn13G2 Nx=1 $ four units, 0.52 mA each at tt
 XQin2 col in emit2 vss npn13G2 Nx=1
 XQin3 col in emit3 vss npn13G2 Nx=1
 XQin4 col in emit4 vss npn13G2 Nx=1
-XQin5 col in emit5 vss npn13G2 Nx=1
-XQin6 col in emit6 vss npn13G2 Nx=1
-XQin7 col in emit7 vss npn13G2 Nx=1
-XQin8 col in emit8 vss npn13G2 Nx=1
-XRE1 emit1 vss vss rhigh w=7u l=0.5u $ 120 ohm a unit, 15 ohm in all
-XRE2 emit2 vss vss rhigh w=7u l=0.5u
-XRE3 emit3 vss vss rhigh w=7u l=0.5u
-XRE4 emit4 vss vss rhigh w=7u l=0.5u
-XRE5 emit5 vss vss rhigh w=7u l=0.5u
-XRE6 emit6 vss vss rhigh w=7u l=0.5u
-XRE7 emit7 vss vss rhigh w=7u l=0.5u
-XRE8 emit8 vss vss rhigh w=7u l=0.5u
+XRE1 emit1 vss vss rhigh w=19u l=0.5u $ 44 ohm a unit, 11 ohm in all
+XRE2 emit2 vss vss rhigh w=19u l=0.5u
+XRE3 emit3 vss vss rhigh w=19u l=0.5u
+XRE4 emit4 vss vss rhigh w=19u l=0.5u
 XQcas x vcas col vss npn13G2 Nx=4 $ same density as Qin
 XRC vdda x vss rsil w=1u l=42u $ 300 ohm, 2.1 mA at tt from what the headroom leaves
 
@@ -48,7 +40,7 @@ XCF fb in cap_cmim w=2.65u l=2.65u $ 10 fF of phase lead for the last loop cross
 
 * Input padding
 * The pad brings the input to 150 fF at tt with the loop open, counting 3 fF for the DAC output.
-XCpad in vss cap_cmim w=7.36u l=7.36u $ 83 fF
+XCpad in vss cap_cmim w=8.25u l=8.25u $ 103 fF
 
 * Wire estimates
 Cwirein in vss 5f
