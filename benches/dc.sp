@@ -25,7 +25,7 @@ op
 
 * TIA, signal half
 let in = v(in)
-let x = v(xafe.xtop.xcore.xsig)
+let x = v(xafe.xtop.xsig)
 let out = v(xafe.outsig)
 let vcas = v(xafe.xtop.vcas)
 let vbn = v(xafe.xtop.vbn)
@@ -64,7 +64,7 @@ let ptail = v(xafe.xtop.xcore.xpost.tailin)
 let pgain = v(xafe.xtop.xcore.xpost.colp)
 let pgtail = v(xafe.xtop.xcore.xpost.tail)
 let vce_input = pin - pemit
-let vcb_input = pin - v(xafe.xtop.xcore.xdum)
+let vcb_input = pin - v(xafe.xtop.xdum)
 let vce_input_sink = ptail - v(xafe.xtop.xcore.xpost.sinkin1)
 let vce_gain = pgain - pgtail
 let vce_tail = pgtail - v(xafe.xtop.xcore.xpost.tailr1)

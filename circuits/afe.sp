@@ -8,7 +8,7 @@
 * Loops open at the core's break ports, for the loop bench
 .subckt afe_open vdda vddd vss in outp outn clk code5 code4 code3 code2 code1 code0 swap cmp_en cmp
 + fbsig outsig fbdum outdum fbp fbn
-Xcore vdda vss in ind outp outn fbsig outsig fbdum outdum fbp fbn vcas vbn core
+Xcore vdda vss in ind outp outn fbsig outsig xsig fbdum outdum xdum fbp fbn vcas vbn core
 Xbias vdda vss vbn vcas idac bias
 Xdac vddd vss in ind bcode5 bcode4 bcode3 bcode2 bcode1 bcode0 idac dac
 Xcomparator vdda vddd vss outp outn cmpclk bswap cmpraw comparator

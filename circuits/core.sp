@@ -2,7 +2,7 @@
 .include tia.sp
 .include postamp.sp
 
-.subckt core vdda vss in ind outp outn fbsig outsig fbdum outdum fbp fbn vcas vbn
+.subckt core vdda vss in ind outp outn fbsig outsig xsig fbdum outdum xdum fbp fbn vcas vbn
 Xsignal vdda vss in fbsig outsig xsig vcas vbn tia
 Xdummy vdda vss ind fbdum outdum xdum vcas vbn tia
 

@@ -41,11 +41,4 @@ XRoutn1 outr3 vss vss rsil w=1u l=35.13u $ 250 ohm
 XQoutn2 outn vbn outr4 vss npn13G2 Nx=8 $ 0.8 mA
 XRoutn2 outr4 vss vss rsil w=1u l=35.13u $ 250 ohm
 
-* Wire estimates
-Cwireina ina vss 2f
-Cwireinb inb vss 2f
-Cwirecolp colp vss 2f
-Cwirecoln coln vss 2f
-Cwireoutp outp vss 3f
-Cwireoutn outn vss 3f
 .ends postamp

@@ -27,8 +27,4 @@ XCF fb in cap_cmim w=1.77u l=1.77u $ 5 fF of phase lead for the last loop crossi
 * The pad brings the input to 150 fF at tt with the loop open, counting 3 fF for the DAC output.
 XCpad in vss cap_cmim w=8.15u l=8.15u $ 101 fF
 
-* Wire estimates
-Cwirein in vss 5f
-Cwirex x vss 2f
-Cwireout out vss 2f
 .ends tia
