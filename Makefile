@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/nukline.toml
 CORNERS := tt slow fast
 
-.PHONY: all top cosim dc unit test clean
+.PHONY: all top cosim dc layout plot core unit test clean
 
 all: top
 
@@ -24,6 +24,22 @@ top: cosim
 # Headroom table: Vbe and TIA levels at each corner
 dc:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --samples 0 || exit 1; done
+
+# Drawn core, its picture, and its own sign-off
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py circuits/core.sp circuits/tia.sp circuits/postamp.sp
+	$(KLAYOUT_PYTHON) layout/core.py
+
+plot: doc/core_layout.png
+
+doc/core_layout.png: layout/plot.py build/layout/core.gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/core.gds $@
+
+core: layout
+	$(SIGNOFF) run signoff/core.toml
 
 # Generated PRBS7 drive
 benches/prbs7.inc: measure/prbs.py

@@ -1,0 +1,617 @@
+# Layout of the Nukline core on SG13G2, written to build/layout/core.gds
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+
+SCHEMATIC = ROOT / "circuits/core.sp"
+OUTPUT = ROOT / "build/layout/core.gds"
+
+# Floorplan, from the top of the core down
+#
+# A "lanes" entry is a routing channel: its lanes, listed top to bottom, each hold one net or several nets
+# whose spans do not overlap, with an optional width after a colon. "" is an empty lane that keeps two
+# lanes apart. "devices" and "resistors" entries are bands of kit cells, listed left to right, with a
+# number for a gap in um. NAME@OTHER+DX centres a kit cell DX um right of the centre of OTHER, placed
+# higher up. A name ending in /f is flipped about the x axis (an npn13G2 then has its
+# collector at the bottom) or, for a resistor, has its first node at the bottom. "column" resistors hang
+# from the channel above through the bands below, which leave them a gap.
+SINK_GAP = 14.0
+
+FLOORPLAN = [
+    ("lanes", "T", ["vdda:2", "fbn fbp"]),
+    ("resistors", "bottom", ["post.Rloadn", "post.Rfbb", "post.Rloadb", "signal.RCF", "signal.RC",
+                             "dummy.RC", "dummy.RCF", "post.Rloada", "post.Rfba", "post.Rloadp"]),
+    ("lanes", "U", ["post.coln post.colp", "post.inb post.ina", "signal.colf dummy.colf", "", "xsig xdum"]),
+    ("devices", ["post.Qfoln/f", "post.Qgainn/f", "post.Qinn/f", "signal.Qfol/f", "signal.Qcas",
+                 "dummy.Qcas", "dummy.Qfol/f", "post.Qinp/f", "post.Qgainp/f", "post.Qfolp/f"]),
+    ("lanes", "C", ["vdda:0.6", "vcas", "signal.col dummy.col"]),
+    ("devices", ["signal.RE", 2, "signal.Qin", "dummy.Qin", 2, "dummy.RE"]),
+    ("lanes", "D", ["in ind", "signal.emit dummy.emit", "signal.emitf dummy.emitf", "post.emitn post.emitp",
+                    "vss:0.6", "outn outp"]),
+    ("column", ["signal.RF/f", "signal.RLS", "post.Rdegn", "post.Rdegp", "dummy.RLS", "dummy.RF/f"]),
+    ("devices", ["post.Qoutn1", "post.Qoutn2", SINK_GAP, "post.Qoutp1", "post.Qoutp2"]),
+    ("lanes", "S23", ["vbn", "outsig outdum"]),
+    ("devices", ["signal.Qsink1", "signal.Qsink2", SINK_GAP, "dummy.Qsink2", "dummy.Qsink1"]),
+    ("lanes", "S12", ["vbn", "post.tail", "post.tailin"]),
+    ("devices", ["post.Qsinkin1", "post.Qtail1", SINK_GAP, "post.Qtail2", "post.Qsinkin2"]),
+    ("lanes", "SV", ["vbn", "post.outr1 post.outr2 post.outr3 post.outr4",
+                     "signal.sink1 signal.sink2 dummy.sink2 dummy.sink1",
+                     "post.sinkin1 post.sinkin2 post.tailr1 post.tailr2"]),
+    ("resistors", "top", ["signal.Rsink1@signal.Qsink1+0.9", "post.Routn1@post.Qoutn1+0.9",
+                          "post.Rsinkin1@post.Qsinkin1+2.8", "signal.Rsink2@signal.Qsink2-0.9",
+                          "post.Routn2@post.Qoutn2+0.9", "post.Rtail1@post.Qtail1+2.8",
+                          "post.Rtail2@post.Qtail2-2.8", "post.Routp1@post.Qoutp1-0.9",
+                          "dummy.Rsink2@dummy.Qsink2+0.9", "post.Rsinkin2@post.Qsinkin2-2.8",
+                          "post.Routp2@post.Qoutp2-0.9", "dummy.Rsink1@dummy.Qsink1-0.9"]),
+    ("lanes", "V", ["fbsig fbdum", "vss:1"]),
+]
+
+# Where a pin leaves for, when not the channel next to it: CHANNEL for a Metal2 stub, CHANNEL/4 for a
+# Metal4 drop across the bands between. Pins are C, B, E of an npn13G2, 1 and 2 of a resistor, T and B
+# (top and bottom plate) of a MIM capacitor.
+ROUTES = {
+    "signal.Qfol.C": "U/4", "dummy.Qfol.C": "U/4",
+    "signal.Qfol.E": "D/4", "dummy.Qfol.E": "D/4",
+    "post.Qinn.C": "U/4", "post.Qinp.C": "U/4",
+    "post.Qinn.E": "D/4", "post.Qinp.E": "D/4",
+    "post.Qgainn.C": "U/4", "post.Qgainp.C": "U/4",
+    "post.Qgainn.E": "S12/4", "post.Qgainp.E": "S12/4",
+    "post.Qfoln.E": "D/4", "post.Qfolp.E": "D/4",
+    "signal.RE.1": "D", "dummy.RE.1": "D",
+    "signal.RF.1": "V", "dummy.RF.1": "V",
+    "signal.RLS.2": "S23", "dummy.RLS.2": "S23",
+    "post.Rdegn.2": "S12", "post.Rdegp.2": "S12",
+    **{f"post.Qout{side}{n}.E": "SV/4" for side in "pn" for n in (1, 2)},
+    **{f"{half}.Qsink{n}.E": "SV/4" for half in ("signal", "dummy") for n in (1, 2)},
+    "signal.Cpad.T": "D", "signal.Cpad.B": "D", "dummy.Cpad.T": "D", "dummy.Cpad.B": "D",
+    "signal.CF.T": "V/4", "signal.CF.B": "D", "dummy.CF.T": "V/4", "dummy.CF.B": "D",
+    "Creplica.T": "C", "Creplica.B": "D",
+}
+
+# Stub positions in x from a device's centre, where the defaults would collide
+OFFSETS = {
+    "signal.RE.1": 1.2, "signal.RE.2": -1.2, "dummy.RE.1": -1.2, "dummy.RE.2": 1.2,
+}
+
+# MIM capacitors: centre x, then y as an offset from the bottom of a channel, and the sides that carry
+# the top plate's strap (e or w) and the bottom plate's tab (n or s)
+CAPS = {
+    "signal.CF": (-4.5, "D", -4.0, "e", "n"),
+    "dummy.CF": (4.5, "D", -4.0, "w", "n"),
+    "signal.Cpad": (-13.0, "D", -7.0, "w", "n"),
+    "dummy.Cpad": (13.0, "D", -7.0, "e", "n"),
+    "Creplica": (27.0, "D", -8.0, "e", "n"),
+}
+
+# Metal4 spines that join a net's lanes in several channels, at the left or right edge
+SPINES = {"vdda": ["left", "right"], "vbn": ["left"]}
+
+# Layers
+ACTIV, PSD, CONT = (1, 0), (14, 0), (6, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TEXT = 25
+SPACE = {1: 0.18, 2: 0.21, 3: 0.21, 4: 0.21, 5: 0.21, 6: 1.64}
+
+# Wire sizes
+WIRE = 0.3
+LANE_SPACE = 0.36
+CHANNEL_MARGIN = 0.4
+CUT = 0.19
+RESISTOR_SPACE = 0.5
+EDGE_PITCH = 1.0
+RING = 1.0
+
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    found = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumk])?", text.lower())
+    return float(found[1]) * scale.get(found[2], 1)
+
+
+# Schematic
+def read_subcircuits(path, found):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    current = None
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        key = words[0].lower()
+        if key == ".include":
+            read_subcircuits(path.parent / words[1], found)
+        elif key == ".subckt":
+            current = found[words[1]] = {"ports": words[2:], "lines": []}
+        elif key == ".ends":
+            current = None
+        elif current is not None and key.startswith("x"):
+            current["lines"].append(words)
+    return found
+
+
+def flatten(subcircuits, name, prefix, nets, devices):
+    ports = subcircuits[name]["ports"]
+    for words in subcircuits[name]["lines"]:
+        plain = [word for word in words if "=" not in word]
+        params = {word.split("=")[0].lower(): word.split("=")[1] for word in words if "=" in word}
+        model, nodes = plain[-1], plain[1:-1]
+        mapped = [nets[ports.index(node)] if node in ports else prefix + node for node in nodes]
+        instance = prefix + words[0][1:]
+        if model in subcircuits:
+            flatten(subcircuits, model, instance + ".", mapped, devices)
+        else:
+            devices[instance] = (model, mapped, params)
+    return devices
+
+
+def read_core():
+    subcircuits = read_subcircuits(SCHEMATIC, {})
+    return flatten(subcircuits, "core", "", subcircuits["core"]["ports"], {}), subcircuits["core"]["ports"]
+
+
+# Kit cells
+class Kit:
+    def __init__(self, layout):
+        self.layout = layout
+        self.cells = {}
+
+    def cell(self, model, params):
+        if model == "npn13G2":
+            key = (model, int(params["nx"]))
+            settings = {"Nx": key[1]}
+        elif model in ("rsil", "rppd"):
+            key = (model, params["w"], params["l"])
+            settings = {"w": number(params["w"]), "l": number(params["l"])}
+            if model == "rppd":
+                settings["b"] = 0
+        elif model == "cap_cmim":
+            key = ("cmim", params["w"], params["l"])
+            settings = {"w": number(params["w"]), "l": number(params["l"])}
+        else:
+            raise SystemExit(f"no layout for the model {model}")
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(key[0], "SG13_dev", settings)
+        return self.cells[key]
+
+    def shapes(self, cell, layer):
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return []
+        return [box.to_dtype(self.layout.dbu) for box in pya.Region(cell.begin_shapes_rec(index)).merged().each()]
+
+
+class Box:
+    def __init__(self, x1, y1, x2, y2):
+        self.x1, self.y1, self.x2, self.y2 = min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)
+
+    @classmethod
+    def of(cls, box):
+        bbox = box.bbox()
+        return cls(bbox.left, bbox.bottom, bbox.right, bbox.top)
+
+    def moved(self, dx, dy, flip=False):
+        if flip:
+            return Box(self.x1 + dx, -self.y2 + dy, self.x2 + dx, -self.y1 + dy)
+        return Box(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+
+    @property
+    def cx(self):
+        return (self.x1 + self.x2) / 2
+
+    @property
+    def cy(self):
+        return (self.y1 + self.y2) / 2
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+
+class Device:
+    """A placed kit cell and the metal of each of its pins, in core coordinates."""
+
+    def __init__(self, name, model, nets, params, kit, flip):
+        self.name, self.model, self.nets, self.params, self.flip = name, model, nets, params, flip
+        self.cell = kit.cell(model, params)
+        self.local = Box.of(self.cell.dbbox())
+        self.x = self.y = 0.0
+        if model == "npn13G2":
+            collector, base = sorted(kit.shapes(self.cell, (8, 2)), key=lambda box: -box.bbox().center().y)
+            emitter = max(kit.shapes(self.cell, METAL[2]), key=lambda box: box.area())
+            self.pins = {"C": (1, Box.of(collector), nets[0]), "B": (1, Box.of(base), nets[1]),
+                         "E": (2, Box.of(emitter), nets[2])}
+        elif model in ("rsil", "rppd"):
+            bottom, top = sorted(kit.shapes(self.cell, (8, 2)), key=lambda box: box.bbox().center().y)
+            first, second = (bottom, top) if flip else (top, bottom)
+            self.pins = {"1": (1, Box.of(first), nets[0]), "2": (1, Box.of(second), nets[1])}
+            self.flip = False
+        else:
+            plate = max(kit.shapes(self.cell, METAL[5]), key=lambda box: box.area())
+            top = max(kit.shapes(self.cell, METAL[6]), key=lambda box: box.area())
+            self.pins = {"T": (6, Box.of(top), nets[0]), "B": (5, Box.of(plate), nets[1])}
+            self.flip = False
+
+    @property
+    def kind(self):
+        return {"npn13G2": "npn", "rsil": "resistor", "rppd": "resistor"}.get(self.model, "cap")
+
+    def place(self, x, y):
+        self.x, self.y = x, y
+
+    @property
+    def box(self):
+        return self.local.moved(self.x, self.y, self.flip)
+
+    def pin(self, terminal):
+        layer, box, net = self.pins[terminal]
+        return layer, box.moved(self.x, self.y, self.flip), net
+
+    @property
+    def centre(self):
+        return self.pin("E")[1].cx if self.kind == "npn" else self.box.cx
+
+    def trans(self):
+        if self.flip:
+            return pya.DTrans(pya.DTrans.M0, pya.DVector(self.x, self.y))
+        return pya.DTrans(pya.DVector(self.x, self.y))
+
+
+# Drawing
+class Drawing:
+    def __init__(self):
+        self.shapes = []  # (layer, Box, net)
+        self.labels = []  # (layer, text, x, y)
+
+    def rect(self, layer, box, net=None):
+        self.shapes.append((layer, box, net))
+
+    def metal(self, level, box, net):
+        self.rect(METAL[level], box, net)
+
+    def cut(self, level, x, y):
+        half = 0.21 if level == 5 else CUT / 2
+        self.rect(VIA[level], Box(x - half, y - half, x + half, y + half))
+
+    def stack(self, x, y, low, high, net, skip=()):
+        """Vias from Metal low to Metal high at one point, with landing pads on the metals between."""
+        for level in range(low, high):
+            self.cut(level, x, y)
+            if low < level + 1 < high and level + 1 not in skip:
+                self.metal(level + 1, Box(x - 0.19, y - 0.19, x + 0.19, y + 0.19), net)
+
+    def label(self, level, text, x, y):
+        self.labels.append(((METAL[level][0], TEXT), text, x, y))
+
+
+def lane_entries(entry):
+    lanes = []
+    for text in entry:
+        name, _, width = text.partition(":")
+        lanes.append((name.split(), float(width) if width else WIRE))
+    return lanes
+
+
+class Core:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.kit = Kit(self.layout)
+        self.schematic, self.ports = read_core()
+        self.devices = {}
+        self.draw = Drawing()
+        self.lanes = {}  # channel: [(nets, y, width)]
+        self.channel_box = {}
+        self.lane_points = {}  # (channel, net): [x]
+        self.spine_lanes = {}  # net: set of channels
+
+    def device(self, item):
+        name, _, mark = item.split("@")[0].partition("/")
+        if name not in self.schematic:
+            raise SystemExit(f"{name} is not in the schematic")
+        if name in self.devices:
+            raise SystemExit(f"{name} is placed twice")
+        model, nets, params = self.schematic[name]
+        self.devices[name] = Device(name, model, nets, params, self.kit, mark == "f")
+        return self.devices[name]
+
+    # Placement
+    def band_items(self, items):
+        placed, width, pinned = [], 0.0, []
+        for item in items:
+            if isinstance(item, (int, float)):
+                width += item
+                continue
+            device = self.device(item)
+            if "@" in item:
+                other, shift = re.fullmatch(r"([^+-]+)([-+][0-9.]+)?", item.split("@")[1]).groups()
+                pinned.append((device, self.devices[other].centre + float(shift or 0)))
+                continue
+            space = RESISTOR_SPACE if device.kind == "resistor" and placed else 0.0
+            placed.append((device, width + space))
+            width += space + device.box.width
+        return placed, width, pinned
+
+    def plan(self):
+        heights = []
+        for entry in FLOORPLAN:
+            if entry[0] == "lanes":
+                lanes = lane_entries(entry[2])
+                heights.append(2 * CHANNEL_MARGIN + sum(width for _, width in lanes) + LANE_SPACE * (len(lanes) - 1))
+            elif entry[0] == "column":
+                heights.append(0.0)
+            else:
+                items = entry[-1]
+                devices = [self.device(item) for item in items if not isinstance(item, (int, float))]
+                heights.append(max(device.box.height for device in devices))
+                for device in devices:
+                    del self.devices[device.name]
+        y = sum(heights)
+        self.top = y
+        above = None
+        for entry, height in zip(FLOORPLAN, heights):
+            bottom = y - height
+            if entry[0] == "lanes":
+                name = entry[1]
+                self.channel_box[name] = (bottom, y)
+                level = y - CHANNEL_MARGIN
+                self.lanes[name] = []
+                for nets, width in lane_entries(entry[2]):
+                    self.lanes[name].append((nets, level - width / 2, width))
+                    level -= width + LANE_SPACE
+                above = name
+            else:
+                placed, width, pinned = self.band_items(entry[-1])
+                spots = [(device, -width / 2 + offset - device.local.x1) for device, offset in placed]
+                spots += [(device, centre - device.local.cx) for device, centre in pinned]
+                for device, x in spots:
+                    local = device.local
+                    if entry[0] == "devices" and device.kind == "npn":
+                        yy = bottom + (local.y2 if device.flip else -local.y1)
+                    elif entry[0] == "devices" or (entry[0] == "resistors" and entry[1] == "bottom"):
+                        yy = bottom - local.y1
+                    else:
+                        yy = y - local.y2
+                    device.place(x, yy)
+                    device.band = (above, entry[0])
+            y = bottom
+        self.bottom = y
+        for entry, index in zip(FLOORPLAN, range(len(FLOORPLAN))):
+            if entry[0] in ("devices", "resistors", "column"):
+                below = next((later[1] for later in FLOORPLAN[index + 1:] if later[0] == "lanes"), None)
+                for item in entry[-1]:
+                    if not isinstance(item, (int, float)):
+                        device = self.devices[item.split("@")[0].partition("/")[0]]
+                        device.band = (device.band[0], below)
+        for name, (x, channel, dy, strap, tab) in CAPS.items():
+            device = self.device(name)
+            device.place(x - device.local.cx, self.channel_box[channel][0] + dy - device.local.cy)
+            device.band = (None, None)
+            device.sides = (strap, tab)
+        missing = sorted(set(self.schematic) - set(self.devices))
+        if missing:
+            raise SystemExit(f"not placed: {' '.join(missing)}")
+
+    # Routing
+    def lane(self, channel, net):
+        for nets, y, width in self.lanes.get(channel, []):
+            if net in nets:
+                return y, width
+        raise SystemExit(f"the net {net} has no lane in the channel {channel}")
+
+    def reach(self, channel, net, x):
+        self.lane(channel, net)
+        self.lane_points.setdefault((channel, net), []).append(x)
+
+    def route_pin(self, device, terminal):
+        level, box, net = device.pin(terminal)
+        key = f"{device.name}.{terminal}"
+        if device.kind == "cap":
+            return self.route_cap(device, terminal, key)
+        route = ROUTES.get(key)
+        if route is None:
+            above, below = device.band
+            if device.kind == "npn":
+                up = (box.cy > device.box.cy)
+                if terminal == "E":
+                    up = device.flip
+            else:
+                up = box.cy > device.box.cy
+            route = above if up else below
+        channel, _, mode = route.partition("/")
+        lane_y, _ = self.lane(channel, net)
+        x = device.centre + OFFSETS.get(key, {"C": -0.6, "B": 0.6}.get(terminal, 0.0))
+        if level == 1:
+            y = box.cy
+        else:
+            y = box.y2 - 0.2 if lane_y > box.cy else box.y1 + 0.2
+        away = 1 if y > device.box.cy else -1
+        if mode == "4":
+            self.draw.stack(x, y, level, 4, net, skip=(2,))
+            if level == 1:
+                self.draw.metal(2, Box(x - 0.145, y - 0.1 * away, x + 0.145, y + 0.4 * away), net)
+            self.draw.metal(4, Box(x - WIRE / 2, y - 0.15 * (1 if lane_y > y else -1), x + WIRE / 2, lane_y + 0.1 * (1 if lane_y > y else -1)), net)
+            self.draw.cut(3, x, lane_y)
+        else:
+            if level == 1:
+                self.draw.cut(1, x, y)
+            start = y - 0.1 * (1 if lane_y > y else -1)
+            self.draw.metal(2, Box(x - WIRE / 2, start, x + WIRE / 2, lane_y + 0.1 * (1 if lane_y > y else -1)), net)
+            self.draw.cut(2, x, lane_y)
+        self.reach(channel, net, x)
+
+    def route_cap(self, device, terminal, key):
+        level, box, net = device.pin(terminal)
+        channel, _, mode = ROUTES[key].partition("/")
+        lane_y, _ = self.lane(channel, net)
+        strap, tab = device.sides
+        plate = device.pin("B")[1]
+        if terminal == "T":
+            x = plate.x2 + 1.0 if strap == "e" else plate.x1 - 1.0
+            y = plate.cy
+            self.draw.metal(5, Box(x - 0.5, y - 0.5, x + 0.5, y + 0.5), net)
+            self.draw.cut(5, x, y)
+            reach = x + 0.82 if strap == "e" else x - 0.82
+            self.draw.metal(6, Box(box.cx, y - 0.82, reach, y + 0.82), net)
+            self.draw.metal(6, box, net)
+            if box.width < 1.64 or box.height < 1.64:
+                # The kit draws the top plate of a small MIM narrower than TopMetal1 may be.
+                self.draw.metal(6, Box(box.cx - 0.82, box.cy - 0.82, box.cx + 0.82, box.cy + 0.82), net)
+        else:
+            x = plate.cx
+            y = plate.y2 + 0.6 if tab == "n" else plate.y1 - 0.6
+            self.draw.metal(5, Box(x - 0.4, plate.cy, x + 0.4, y + (0.4 if tab == "n" else -0.4)), net)
+        self.draw.stack(x, y, 4, 5, net)
+        sign = 1 if lane_y > y else -1
+        self.draw.metal(4, Box(x - WIRE / 2, y - 0.15 * sign, x + WIRE / 2, lane_y + 0.1 * sign), net)
+        self.draw.cut(3, x, lane_y)
+        self.reach(channel, net, x)
+
+    def route(self):
+        for device in self.devices.values():
+            for terminal in device.pins:
+                self.route_pin(device, terminal)
+        # Nets found in several channels
+        channels = {}
+        for (channel, net) in self.lane_points:
+            channels.setdefault(net, set()).add(channel)
+        edge = {"left": [], "right": []}
+        for net, sides in SPINES.items():
+            for side in sides:
+                edge[side].append(net)
+        for net, found in channels.items():
+            if len(found) > 1 and net not in SPINES and net != "vss":
+                raise SystemExit(f"the net {net} has lanes in {sorted(found)} and no spine")
+        content = max(max(abs(device.box.x1), abs(device.box.x2)) for device in self.devices.values())
+        content = max([content] + [abs(x) for points in self.lane_points.values() for x in points])
+        self.edge_x = {}
+        for side, sign in (("left", -1), ("right", 1)):
+            for index, net in enumerate(edge[side]):
+                x = sign * (content + 1.0 + index * EDGE_PITCH)
+                self.edge_x[(side, net)] = x
+                ys = [self.lane(channel, net)[0] for channel in channels[net]]
+                self.draw.metal(4, Box(x - WIRE / 2, min(ys) - 0.2, x + WIRE / 2, max(ys) + 0.2), net)
+                for channel in channels[net]:
+                    self.draw.cut(3, x, self.lane(channel, net)[0])
+                    self.lane_points[(channel, net)].append(x)
+        self.ring_inner = content + 1.0 + max(len(edge["left"]), len(edge["right"])) * EDGE_PITCH + 0.6
+        # Supply lanes reach the substrate ring on both sides
+        for channel, lanes in self.lanes.items():
+            for nets, y, width in lanes:
+                if "vss" in nets:
+                    for x in (-self.ring_inner - RING / 2, self.ring_inner + RING / 2):
+                        self.lane_points.setdefault((channel, "vss"), []).append(x)
+                        self.draw.stack(x, y, 1, 3, "vss")
+        # Lanes
+        for (channel, net), points in self.lane_points.items():
+            y, width = self.lane(channel, net)
+            left, right = min(points) - 0.15, max(points) + 0.15
+            if right - left < 0.6:
+                left, right = (left + right) / 2 - 0.3, (left + right) / 2 + 0.3
+            self.draw.metal(3, Box(left, y - width / 2, right, y + width / 2), net)
+
+    def ring(self):
+        inner = self.ring_inner
+        bottom, top = self.bottom - 0.6, self.top + 0.6
+        outer = inner + RING
+        frame = [Box(-outer, bottom - RING, outer, bottom), Box(-outer, top, outer, top + RING),
+                 Box(-outer, bottom, -inner, top), Box(inner, bottom, outer, top)]
+        for box in frame:
+            self.draw.rect(ACTIV, box)
+            self.draw.rect(PSD, Box(box.x1 - 0.1, box.y1 - 0.1, box.x2 + 0.1, box.y2 + 0.1))
+            self.draw.metal(1, Box(box.x1 + 0.1, box.y1 + 0.1, box.x2 - 0.1, box.y2 - 0.1), "vss")
+            along = box.width > box.height
+            length = box.width if along else box.height
+            count = int((length - 0.5) / 0.36)
+            start = (box.x1 if along else box.y1) + (length - (count - 1) * 0.36) / 2
+            for index in range(count):
+                position = start + index * 0.36
+                x, y = (position, box.cy) if along else (box.cx, position)
+                self.draw.rect(CONT, Box(x - 0.08, y - 0.08, x + 0.08, y + 0.08))
+        self.draw.label(1, "vss", -inner - RING / 2, (bottom + top) / 2)
+        self.outline = Box(-outer - 0.1, bottom - RING - 0.1, outer + 0.1, top + RING + 0.1)
+
+    def labels(self):
+        for port in self.ports:
+            if port == "vss":
+                continue
+            spots = sorted((channel, net) for (channel, net) in self.lane_points if net == port)
+            if not spots:
+                raise SystemExit(f"the port {port} has no lane")
+            channel, net = spots[0]
+            y, _ = self.lane(channel, net)
+            points = self.lane_points[(channel, net)]
+            self.draw.label(3, port, (min(points) + max(points)) / 2, y)
+
+    # Shorts and spacing between nets, before the kit's deck sees them
+    def check(self):
+        dbu = self.layout.dbu
+        shapes = list(self.draw.shapes)
+        for device in self.devices.values():
+            for terminal in device.pins:
+                level, box, net = device.pin(terminal)
+                shapes.append((METAL[level], box, net))
+        problems = []
+        for level, layer in METAL.items():
+            regions = {}
+            for shape_layer, box, net in shapes:
+                if shape_layer == layer and net is not None:
+                    regions.setdefault(net, pya.Region()).insert(pya.Box(round(box.x1 / dbu), round(box.y1 / dbu), round(box.x2 / dbu), round(box.y2 / dbu)))
+            names = sorted(regions)
+            grown = {net: regions[net].sized(round(SPACE[level] / dbu) - 1) for net in names}
+            for index, first in enumerate(names):
+                for second in names[index + 1:]:
+                    touch = grown[first] & regions[second]
+                    if not touch.is_empty():
+                        where = touch.bbox().to_dtype(dbu)
+                        problems.append(f"Metal{level}: {first} and {second} near ({where.center().x:.2f}, {where.center().y:.2f})")
+        if problems:
+            print("\n".join(problems[:40]), file=sys.stderr)
+            raise SystemExit(f"{len(problems)} places where two nets touch or come too close")
+
+    def write(self):
+        top = self.layout.create_cell("core")
+        for device in self.devices.values():
+            top.insert(pya.DCellInstArray(device.cell.cell_index(), device.trans()))
+        for layer, box, _ in self.draw.shapes:
+            top.shapes(self.layout.layer(*layer)).insert(pya.DBox(box.x1, box.y1, box.x2, box.y2))
+        # Merge each drawn layer, so that touching wires become one shape
+        for layer in list(METAL.values()) + [ACTIV, PSD]:
+            index = self.layout.layer(*layer)
+            region = pya.Region(top.shapes(index)).merged()
+            top.shapes(index).clear()
+            top.shapes(index).insert(region)
+        for layer, text, x, y in self.draw.labels:
+            top.shapes(self.layout.layer(*layer)).insert(pya.DText(text, x, y))
+        OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(OUTPUT))
+        box = self.outline
+        print(f"{OUTPUT.relative_to(ROOT)}: {box.width:.1f} x {box.height:.1f} um, {len(self.devices)} devices")
+
+
+def main():
+    core = Core()
+    core.plan()
+    core.route()
+    core.ring()
+    core.labels()
+    core.check()
+    core.write()
+
+
+if __name__ == "__main__":
+    main()
