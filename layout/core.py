@@ -24,25 +24,29 @@ OUTPUT = ROOT / "build/layout/core.gds"
 # number for a gap in um. NAME@OTHER+DX centres a kit cell DX um right of the centre of OTHER, placed
 # higher up. A name ending in /f is flipped about the x axis (an npn13G2 then has its
 # collector at the bottom) or, for a resistor, has its first node at the bottom. "column" resistors hang
-# from the channel above through the bands below, which leave them a gap.
+# from the channel above through the bands below, and "riser" resistors stand on the channel below and
+# rise through the bands above; those bands leave them a gap.
 SINK_GAP = 14.0
 
 FLOORPLAN = [
     ("lanes", "T", ["vdda:2", "fbn fbp"]),
-    ("resistors", "bottom", ["post.Rloadn", "post.Rfbb", "post.Rloadb", "signal.RCF", "signal.RC",
-                             "dummy.RC", "dummy.RCF", "post.Rloada", "post.Rfba", "post.Rloadp"]),
-    ("lanes", "U", ["post.coln post.colp", "post.inb post.ina", "signal.colf dummy.colf", "", "xsig xdum"]),
-    ("devices", ["post.Qfoln/f", "post.Qgainn/f", "post.Qinn/f", "signal.Qfol/f", "signal.Qcas",
-                 "dummy.Qcas", "dummy.Qfol/f", "post.Qinp/f", "post.Qgainp/f", "post.Qfolp/f"]),
-    ("lanes", "C", ["vdda:0.6", "vcas", "signal.col dummy.col"]),
-    ("devices", ["signal.RE", 2, "signal.Qin", "dummy.Qin", 2, "dummy.RE"]),
-    ("lanes", "D", ["in ind", "signal.emit dummy.emit", "signal.emitf dummy.emitf", "post.emitn post.emitp",
+    ("resistors", "bottom", ["post.Rloadn@post.Qgainn-3.6", "post.Rfbb@post.Qgainn+2.2", "post.Rloadb@post.Qinn-2.2",
+                             "signal.RCF@signal.Qfol+0.9", "dummy.RCF@dummy.Qfol-0.9", "post.Rloada@post.Qinp+2.2",
+                             "post.Rfba@post.Qgainp-2.2", "post.Rloadp@post.Qgainp+3.6"]),
+    ("lanes", "P", ["vdda:0.6", "post.coln post.colp", "", "post.inb signal.colf dummy.colf post.ina"]),
+    ("devices", ["post.Qfoln", "post.Qgainn", "post.Qinn", 5.0, "post.Qinp", "post.Qgainp", "post.Qfolp"]),
+    ("riser", ["signal.RC", "dummy.RC"]),
+    ("lanes", "U", ["xsig xdum"]),
+    ("devices", ["signal.Qcas", "signal.Qfol/f", "dummy.Qfol/f", "dummy.Qcas"]),
+    ("lanes", "C", ["vcas", "signal.col dummy.col"]),
+    ("devices", ["signal.RE", 1.0, "signal.Qin", 17.1, "dummy.Qin", 1.0, "dummy.RE"]),
+    ("lanes", "D", ["in ind", "", "signal.emit dummy.emit:0.6", "signal.emitf dummy.emitf", "post.emitn post.emitp",
                     "vss:0.6", "outn outp"]),
     ("column", ["signal.RF/f", "signal.RLS", "post.Rdegn", "post.Rdegp", "dummy.RLS", "dummy.RF/f"]),
     ("devices", ["post.Qoutn1", "post.Qoutn2", SINK_GAP, "post.Qoutp1", "post.Qoutp2"]),
-    ("lanes", "S23", ["vbn", "outsig outdum"]),
+    ("lanes", "S23", ["vbn", "", "outsig outdum"]),
     ("devices", ["signal.Qsink1", "signal.Qsink2", SINK_GAP, "dummy.Qsink2", "dummy.Qsink1"]),
-    ("lanes", "S12", ["vbn", "post.tail", "post.tailin"]),
+    ("lanes", "S12", ["vbn", "", "post.tail", "", "post.tailin"]),
     ("devices", ["post.Qsinkin1", "post.Qtail1", SINK_GAP, "post.Qtail2", "post.Qsinkin2"]),
     ("lanes", "SV", ["vbn", "post.outr1 post.outr2 post.outr3 post.outr4",
                      "signal.sink1 signal.sink2 dummy.sink2 dummy.sink1",
@@ -60,12 +64,12 @@ FLOORPLAN = [
 # Metal4 drop across the bands between. Pins are C, B, E of an npn13G2, 1 and 2 of a resistor, T and B
 # (top and bottom plate) of a MIM capacitor.
 ROUTES = {
-    "signal.Qfol.C": "U/4", "dummy.Qfol.C": "U/4",
+    "signal.Qfol.C": "P/4", "dummy.Qfol.C": "P/4",
     "signal.Qfol.E": "D/4", "dummy.Qfol.E": "D/4",
-    "post.Qinn.C": "U/4", "post.Qinp.C": "U/4",
     "post.Qinn.E": "D/4", "post.Qinp.E": "D/4",
-    "post.Qgainn.C": "U/4", "post.Qgainp.C": "U/4",
+    "post.Qgainn.B": "P/4", "post.Qgainp.B": "P/4",
     "post.Qgainn.E": "S12/4", "post.Qgainp.E": "S12/4",
+    "post.Qfoln.B": "P/4", "post.Qfolp.B": "P/4",
     "post.Qfoln.E": "D/4", "post.Qfolp.E": "D/4",
     "signal.RE.1": "D", "dummy.RE.1": "D",
     "signal.RF.1": "V", "dummy.RF.1": "V",
@@ -75,21 +79,26 @@ ROUTES = {
     **{f"{half}.Qsink{n}.E": "SV/4" for half in ("signal", "dummy") for n in (1, 2)},
     "signal.Cpad.T": "D", "signal.Cpad.B": "D", "dummy.Cpad.T": "D", "dummy.Cpad.B": "D",
     "signal.CF.T": "V/4", "signal.CF.B": "D", "dummy.CF.T": "V/4", "dummy.CF.B": "D",
-    "Creplica.T": "C", "Creplica.B": "D",
+    "Creplica.T": "P/4", "Creplica.B": "D",
 }
 
 # Stub positions in x from a device's centre, where the defaults would collide
 OFFSETS = {
     "signal.RE.1": 1.2, "signal.RE.2": -1.2, "dummy.RE.1": -1.2, "dummy.RE.2": 1.2,
+    "signal.Qcas.C": 3.5, "dummy.Qcas.C": -3.5, "signal.Qcas.B": 3.5, "dummy.Qcas.B": -3.5,
+    "signal.Qfol.C": 1.6, "dummy.Qfol.C": -1.6, "signal.Qfol.B": 0.6, "dummy.Qfol.B": -0.6,
+    "post.Qinn.B": 0.6, "post.Qinp.B": -0.6, "post.Qinn.C": -0.6, "post.Qinp.C": 0.6,
+    "post.Qgainp.B": -0.6, "post.Qgainp.C": 0.6, "post.Qfolp.B": -0.6, "post.Qfolp.C": 0.6,
+    "signal.Qin.B": 3.5, "dummy.Qin.B": -3.5, "signal.Qin.E": -3.5, "dummy.Qin.E": 3.5,
 }
 
 # MIM capacitors: centre x, then y as an offset from the bottom of a channel, and the sides that carry
 # the top plate's strap (e or w) and the bottom plate's tab (n or s)
 CAPS = {
-    "signal.CF": (-4.5, "D", -4.0, "e", "n"),
-    "dummy.CF": (4.5, "D", -4.0, "w", "n"),
-    "signal.Cpad": (-13.0, "D", -7.0, "w", "n"),
-    "dummy.Cpad": (13.0, "D", -7.0, "e", "n"),
+    "signal.CF": (-3.3, "D", -4.0, "w", "n"),
+    "dummy.CF": (3.3, "D", -4.0, "e", "n"),
+    "signal.Cpad": (-16.0, "D", -7.0, "e", "n"),
+    "dummy.Cpad": (16.0, "D", -7.0, "w", "n"),
     "Creplica": (27.0, "D", -8.0, "e", "n"),
 }
 
@@ -339,7 +348,7 @@ class Core:
             device = self.device(item)
             if "@" in item:
                 other, shift = re.fullmatch(r"([^+-]+)([-+][0-9.]+)?", item.split("@")[1]).groups()
-                pinned.append((device, self.devices[other].centre + float(shift or 0)))
+                pinned.append((device, other, float(shift or 0)))
                 continue
             space = RESISTOR_SPACE if device.kind == "resistor" and placed else 0.0
             placed.append((device, width + space))
@@ -352,51 +361,46 @@ class Core:
             if entry[0] == "lanes":
                 lanes = lane_entries(entry[2])
                 heights.append(2 * CHANNEL_MARGIN + sum(width for _, width in lanes) + LANE_SPACE * (len(lanes) - 1))
-            elif entry[0] == "column":
+            elif entry[0] in ("column", "riser"):
                 heights.append(0.0)
             else:
-                items = entry[-1]
-                devices = [self.device(item) for item in items if not isinstance(item, (int, float))]
+                devices = [self.device(item) for item in entry[-1] if not isinstance(item, (int, float))]
                 heights.append(max(device.box.height for device in devices))
                 for device in devices:
                     del self.devices[device.name]
-        y = sum(heights)
-        self.top = y
-        above = None
-        for entry, height in zip(FLOORPLAN, heights):
+        y = self.top = sum(heights)
+        channels = [entry[1] if entry[0] == "lanes" else None for entry in FLOORPLAN]
+        later = []
+        for index, (entry, height) in enumerate(zip(FLOORPLAN, heights)):
             bottom = y - height
             if entry[0] == "lanes":
-                name = entry[1]
-                self.channel_box[name] = (bottom, y)
+                self.channel_box[entry[1]] = (bottom, y)
                 level = y - CHANNEL_MARGIN
-                self.lanes[name] = []
+                self.lanes[entry[1]] = []
                 for nets, width in lane_entries(entry[2]):
-                    self.lanes[name].append((nets, level - width / 2, width))
+                    self.lanes[entry[1]].append((nets, level - width / 2, width))
                     level -= width + LANE_SPACE
-                above = name
             else:
+                above = next((name for name in reversed(channels[:index]) if name), None)
+                below = next((name for name in channels[index + 1:] if name), None)
                 placed, width, pinned = self.band_items(entry[-1])
-                spots = [(device, -width / 2 + offset - device.local.x1) for device, offset in placed]
-                spots += [(device, centre - device.local.cx) for device, centre in pinned]
-                for device, x in spots:
+                spots = [(device, None, -width / 2 + offset - device.local.x1) for device, offset in placed]
+                for device, other, _ in spots + pinned:
                     local = device.local
                     if entry[0] == "devices" and device.kind == "npn":
-                        yy = bottom + (local.y2 if device.flip else -local.y1)
-                    elif entry[0] == "devices" or (entry[0] == "resistors" and entry[1] == "bottom"):
-                        yy = bottom - local.y1
+                        device.y = bottom + (local.y2 if device.flip else -local.y1)
+                    elif entry[0] in ("devices", "riser") or entry[1] == "bottom":
+                        device.y = bottom - local.y1
                     else:
-                        yy = y - local.y2
-                    device.place(x, yy)
-                    device.band = (above, entry[0])
+                        device.y = y - local.y2
+                    device.band = (above, below)
+                for device, _, x in spots:
+                    device.x = x
+                later += pinned
             y = bottom
         self.bottom = y
-        for entry, index in zip(FLOORPLAN, range(len(FLOORPLAN))):
-            if entry[0] in ("devices", "resistors", "column"):
-                below = next((later[1] for later in FLOORPLAN[index + 1:] if later[0] == "lanes"), None)
-                for item in entry[-1]:
-                    if not isinstance(item, (int, float)):
-                        device = self.devices[item.split("@")[0].partition("/")[0]]
-                        device.band = (device.band[0], below)
+        for device, other, shift in later:
+            device.x = self.devices[other].centre + shift - device.local.cx
         for name, (x, channel, dy, strap, tab) in CAPS.items():
             device = self.device(name)
             device.place(x - device.local.cx, self.channel_box[channel][0] + dy - device.local.cy)
