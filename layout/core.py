@@ -13,8 +13,8 @@ sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
-SCHEMATIC = ROOT / "circuits/core.sp"
-OUTPUT = ROOT / "build/layout/core.gds"
+SCHEMATIC = Path(os.environ.get("CORE_SCHEMATIC", ROOT / "circuits/core.sp"))
+OUTPUT = Path(os.environ.get("CORE_GDS", ROOT / "build/layout/core.gds"))
 
 # Floorplan, from the top of the core down
 #
@@ -42,7 +42,7 @@ FLOORPLAN = [
     ("devices", ["signal.RE", 1.0, "signal.Qin", 17.1, "dummy.Qin", 1.0, "dummy.RE"]),
     ("lanes", "D", ["in ind", "", "signal.emit dummy.emit:0.6", "signal.emitf dummy.emitf", "post.emitn post.emitp",
                     "vss:0.6", "outn outp"]),
-    ("column", ["signal.RF/f", "signal.RLS", "post.Rdegn", "post.Rdegp", "dummy.RLS", "dummy.RF/f"]),
+    ("column", ["signal.RLS", "post.Rdegn", "signal.RF/f", "dummy.RF/f", "post.Rdegp", "dummy.RLS"]),
     ("devices", ["post.Qoutn1", "post.Qoutn2", SINK_GAP, "post.Qoutp1", "post.Qoutp2"]),
     ("lanes", "S23", ["vbn", "", "outsig outdum"]),
     ("devices", ["signal.Qsink1", "signal.Qsink2", SINK_GAP, "dummy.Qsink2", "dummy.Qsink1"]),
@@ -62,7 +62,8 @@ FLOORPLAN = [
 
 # Where a pin leaves for, when not the channel next to it: CHANNEL for a Metal2 stub, CHANNEL/4 for a
 # Metal4 drop across the bands between. Pins are C, B, E of an npn13G2, 1 and 2 of a resistor, T and B
-# (top and bottom plate) of a MIM capacitor.
+# (top and bottom plate) of a MIM capacitor. Numbered units (Qin1, Qin2) also take the entries of their
+# base name (Qin) here and in OFFSETS.
 ROUTES = {
     "signal.Qfol.C": "P/4", "dummy.Qfol.C": "P/4",
     "signal.Qfol.E": "D/4", "dummy.Qfol.E": "D/4",
@@ -113,6 +114,7 @@ TEXT = 25
 SPACE = {1: 0.18, 2: 0.21, 3: 0.21, 4: 0.21, 5: 0.21, 6: 1.64}
 
 # Wire sizes
+GRID = 0.005
 WIRE = 0.3
 LANE_SPACE = 0.36
 CHANNEL_MARGIN = 0.4
@@ -120,6 +122,12 @@ CUT = 0.19
 RESISTOR_SPACE = 0.5
 EDGE_PITCH = 1.0
 RING = 1.0
+
+
+def setting(table, key, default=None):
+    """A table's entry for a pin, or for the same pin of the device that a numbered unit repeats."""
+    device, terminal = key.rsplit(".", 1)
+    return table.get(key, table.get(f"{device.rstrip('0123456789')}.{terminal}", default))
 
 
 def number(text):
@@ -426,7 +434,7 @@ class Core:
         key = f"{device.name}.{terminal}"
         if device.kind == "cap":
             return self.route_cap(device, terminal, key)
-        route = ROUTES.get(key)
+        route = setting(ROUTES, key)
         if route is None:
             above, below = device.band
             if device.kind == "npn":
@@ -438,7 +446,7 @@ class Core:
             route = above if up else below
         channel, _, mode = route.partition("/")
         lane_y, _ = self.lane(channel, net)
-        x = device.centre + OFFSETS.get(key, {"C": -0.6, "B": 0.6}.get(terminal, 0.0))
+        x = device.centre + setting(OFFSETS, key, {"C": -0.6, "B": 0.6}.get(terminal, 0.0))
         if level == 1:
             y = box.cy
         else:
@@ -460,7 +468,7 @@ class Core:
 
     def route_cap(self, device, terminal, key):
         level, box, net = device.pin(terminal)
-        channel, _, mode = ROUTES[key].partition("/")
+        channel, _, mode = setting(ROUTES, key).partition("/")
         lane_y, _ = self.lane(channel, net)
         strap, tab = device.sides
         plate = device.pin("B")[1]
@@ -525,7 +533,8 @@ class Core:
             y, width = self.lane(channel, net)
             left, right = min(points) - 0.15, max(points) + 0.15
             if right - left < 0.6:
-                left, right = (left + right) / 2 - 0.3, (left + right) / 2 + 0.3
+                middle = round((left + right) / 2 / GRID) * GRID
+                left, right = middle - 0.3, middle + 0.3
             self.draw.metal(3, Box(left, y - width / 2, right, y + width / 2), net)
 
     def ring(self):
@@ -569,7 +578,9 @@ class Core:
             for terminal in device.pins:
                 level, box, net = device.pin(terminal)
                 shapes.append((METAL[level], box, net))
-        problems = []
+        problems = [f"{layer[0]}/{layer[1]} off the {GRID} um grid at ({box.x1:.4f}, {box.y1:.4f})"
+                    for layer, box, _ in shapes
+                    if any(abs(value / GRID - round(value / GRID)) > 1e-3 for value in (box.x1, box.y1, box.x2, box.y2))]
         for level, layer in METAL.items():
             regions = {}
             for shape_layer, box, net in shapes:
@@ -604,7 +615,7 @@ class Core:
         OUTPUT.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(OUTPUT))
         box = self.outline
-        print(f"{OUTPUT.relative_to(ROOT)}: {box.width:.1f} x {box.height:.1f} um, {len(self.devices)} devices")
+        print(f"{OUTPUT}: {box.width:.1f} x {box.height:.1f} um, {len(self.devices)} devices")
 
 
 def main():
