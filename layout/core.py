@@ -1,6 +1,5 @@
 # Layout of the Nukline core on SG13G2, written to build/layout/core.gds
 
-import math
 import os
 import re
 import sys
@@ -62,7 +61,7 @@ FLOORPLAN = [
 
 # Where a pin leaves for, when not the channel next to it: CHANNEL for a Metal2 stub, CHANNEL/4 for a
 # Metal4 drop across the bands between. Pins are C, B, E of an npn13G2, 1 and 2 of a resistor, T and B
-# (top and bottom plate) of a MIM capacitor. Numbered units (Qin1, Qin2) also take the entries of their
+# (top and bottom plate) of a MIM capacitor, which always drops on Metal4. Numbered units (Qin1, Qin2) also take the entries of their
 # base name (Qin) here and in OFFSETS.
 ROUTES = {
     "signal.Qfol.C": "P/4", "dummy.Qfol.C": "P/4",
@@ -79,8 +78,8 @@ ROUTES = {
     **{f"post.Qout{side}{n}.E": "SV/4" for side in "pn" for n in (1, 2)},
     **{f"{half}.Qsink{n}.E": "SV/4" for half in ("signal", "dummy") for n in (1, 2)},
     "signal.Cpad.T": "D", "signal.Cpad.B": "D", "dummy.Cpad.T": "D", "dummy.Cpad.B": "D",
-    "signal.CF.T": "V/4", "signal.CF.B": "D", "dummy.CF.T": "V/4", "dummy.CF.B": "D",
-    "Creplica.T": "P/4", "Creplica.B": "D",
+    "signal.CF.T": "V", "signal.CF.B": "D", "dummy.CF.T": "V", "dummy.CF.B": "D",
+    "Creplica.T": "P", "Creplica.B": "D",
 }
 
 # Stub positions in x from a device's centre, where the defaults would collide
@@ -334,7 +333,6 @@ class Core:
         self.lanes = {}  # channel: [(nets, y, width)]
         self.channel_box = {}
         self.lane_points = {}  # (channel, net): [x]
-        self.spine_lanes = {}  # net: set of channels
 
     def device(self, item):
         name, _, mark = item.split("@")[0].partition("/")
@@ -452,23 +450,24 @@ class Core:
         else:
             y = box.y2 - 0.2 if lane_y > box.cy else box.y1 + 0.2
         away = 1 if y > device.box.cy else -1
+        sign = 1 if lane_y > y else -1
         if mode == "4":
+            # The Metal2 pad reaches away from the emitter's Metal2, which lies 0.26 um from a stripe.
             self.draw.stack(x, y, level, 4, net, skip=(2,))
             if level == 1:
                 self.draw.metal(2, Box(x - 0.145, y - 0.1 * away, x + 0.145, y + 0.4 * away), net)
-            self.draw.metal(4, Box(x - WIRE / 2, y - 0.15 * (1 if lane_y > y else -1), x + WIRE / 2, lane_y + 0.1 * (1 if lane_y > y else -1)), net)
+            self.draw.metal(4, Box(x - WIRE / 2, y - 0.15 * sign, x + WIRE / 2, lane_y + 0.1 * sign), net)
             self.draw.cut(3, x, lane_y)
         else:
             if level == 1:
                 self.draw.cut(1, x, y)
-            start = y - 0.1 * (1 if lane_y > y else -1)
-            self.draw.metal(2, Box(x - WIRE / 2, start, x + WIRE / 2, lane_y + 0.1 * (1 if lane_y > y else -1)), net)
+            self.draw.metal(2, Box(x - WIRE / 2, y - 0.1 * sign, x + WIRE / 2, lane_y + 0.1 * sign), net)
             self.draw.cut(2, x, lane_y)
         self.reach(channel, net, x)
 
     def route_cap(self, device, terminal, key):
-        level, box, net = device.pin(terminal)
-        channel, _, mode = setting(ROUTES, key).partition("/")
+        _, box, net = device.pin(terminal)
+        channel = setting(ROUTES, key)
         lane_y, _ = self.lane(channel, net)
         strap, tab = device.sides
         plate = device.pin("B")[1]
@@ -510,11 +509,9 @@ class Core:
                 raise SystemExit(f"the net {net} has lanes in {sorted(found)} and no spine")
         content = max(max(abs(device.box.x1), abs(device.box.x2)) for device in self.devices.values())
         content = max([content] + [abs(x) for points in self.lane_points.values() for x in points])
-        self.edge_x = {}
         for side, sign in (("left", -1), ("right", 1)):
             for index, net in enumerate(edge[side]):
                 x = sign * (content + 1.0 + index * EDGE_PITCH)
-                self.edge_x[(side, net)] = x
                 ys = [self.lane(channel, net)[0] for channel in channels[net]]
                 self.draw.metal(4, Box(x - WIRE / 2, min(ys) - 0.2, x + WIRE / 2, max(ys) + 0.2), net)
                 for channel in channels[net]:
@@ -570,7 +567,7 @@ class Core:
             points = self.lane_points[(channel, net)]
             self.draw.label(3, port, (min(points) + max(points)) / 2, y)
 
-    # Shorts and spacing between nets, before the kit's deck sees them
+    # Grid, shorts and spacing between nets, before the kit's deck sees them
     def check(self):
         dbu = self.layout.dbu
         shapes = list(self.draw.shapes)
@@ -596,7 +593,7 @@ class Core:
                         problems.append(f"Metal{level}: {first} and {second} near ({where.center().x:.2f}, {where.center().y:.2f})")
         if problems:
             print("\n".join(problems[:40]), file=sys.stderr)
-            raise SystemExit(f"{len(problems)} places where two nets touch or come too close")
+            raise SystemExit(f"{len(problems)} drawing problems, the first listed above")
 
     def write(self):
         top = self.layout.create_cell("core")
