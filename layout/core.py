@@ -25,38 +25,37 @@ OUTPUT = Path(os.environ.get("CORE_GDS", ROOT / "build/layout/core.gds"))
 # collector at the bottom) or, for a resistor, has its first node at the bottom. "column" resistors hang
 # from the channel above through the bands below, and "riser" resistors stand on the channel below and
 # rise through the bands above; those bands leave them a gap.
-SINK_GAP = 14.0
+SINK_GAP = 33.0
 
 FLOORPLAN = [
-    ("lanes", "T", ["vdda:2", "fbn fbp"]),
-    ("resistors", "bottom", ["post.Rloadn@post.Qgainn-3.6", "post.Rfbb@post.Qgainn+2.2", "post.Rloadb@post.Qinn-2.2",
-                             "signal.RCF@signal.Qfol+0.9", "dummy.RCF@dummy.Qfol-0.9", "post.Rloada@post.Qinp+2.2",
-                             "post.Rfba@post.Qgainp-2.2", "post.Rloadp@post.Qgainp+3.6"]),
-    ("lanes", "P", ["vdda:0.6", "post.coln post.colp", "", "post.inb signal.colf dummy.colf post.ina"]),
+    ("lanes", "T", ["vdda:2", "fbn fbp", "fbsig fbdum", "vss:1"]),
+    ("resistors", "top", ["post.Routn1/f@post.Qoutn1-4.9", "post.Rsinkin1/f@post.Qsinkin1+2.2",
+                          "signal.Rsink2/f@signal.Qsink2+4.1", "post.Routn2/f@post.Qoutn2-5.0",
+                          "signal.Rsink1/f@signal.Qsink1+2.2", "post.Rtail1/f@post.Qtail1+2.3",
+                          "post.Rtail2/f@post.Qtail2-2.3", "dummy.Rsink1/f@dummy.Qsink1-2.2",
+                          "post.Routp1/f@post.Qoutp1+5.0", "dummy.Rsink2/f@dummy.Qsink2-4.1",
+                          "post.Rsinkin2/f@post.Qsinkin2-2.2", "post.Routp2/f@post.Qoutp2+4.9"]),
+    ("lanes", "SV", ["vbn", "post.sinkin1 post.sinkin2 signal.sink1 dummy.sink1",
+                     "signal.sink2 dummy.sink2 post.tailr1 post.tailr2", "post.outr1 post.outr2 post.outr3 post.outr4"]),
+    ("devices", ["post.Qsinkin1/f", "signal.Qsink1/f", SINK_GAP, "dummy.Qsink1/f", "post.Qsinkin2/f"]),
+    ("lanes", "S12", ["post.tailin", "", "outsig outdum", "", "post.tail"]),
+    ("devices", ["signal.Qsink2", "post.Qtail1", SINK_GAP, "post.Qtail2", "dummy.Qsink2"]),
+    ("lanes", "S23", ["vbn"]),
+    ("devices", ["post.Qoutn1/f", "post.Qoutn2/f", SINK_GAP, "post.Qoutp1/f", "post.Qoutp2/f"]),
+    ("riser", ["post.Rloadn@post.Qinn-9.15", "post.Rfbb@post.Qinn-7.45", "post.Rloadb@post.Qinn-5.15",
+               "post.Rdegn/f@post.Qinn-3.65", "signal.RLS/f@post.Qinn-1.55", "signal.RF@post.Qinn+0.5",
+               "signal.RCF@post.Qinn+2.55", "dummy.RCF@post.Qinp-2.55", "dummy.RF@post.Qinp-0.5",
+               "dummy.RLS/f@post.Qinp+1.55", "post.Rdegp/f@post.Qinp+3.65", "post.Rloada@post.Qinp+5.15",
+               "post.Rfba@post.Qinp+7.45", "post.Rloadp@post.Qinp+9.15"]),
+    ("lanes", "P", ["outn outp", "", "vdda:0.6", "post.coln post.colp", "", "post.inb post.ina", "",
+                    "post.emitn post.emitp", "signal.emitf dummy.emitf", "signal.colf dummy.colf", "", "in ind"]),
     ("devices", ["post.Qfoln", "post.Qgainn", "post.Qinn", 5.0, "post.Qinp", "post.Qgainp", "post.Qfolp"]),
     ("riser", ["signal.RC", "dummy.RC"]),
     ("lanes", "U", ["xsig xdum"]),
     ("devices", ["signal.Qcas", "signal.Qfol/f", "dummy.Qfol/f", "dummy.Qcas"]),
     ("lanes", "C", ["vcas", "signal.col dummy.col"]),
     ("devices", ["signal.RE", 1.0, "signal.Qin", 17.1, "dummy.Qin", 1.0, "dummy.RE"]),
-    ("lanes", "D", ["in ind", "", "signal.emit dummy.emit:0.6", "signal.emitf dummy.emitf", "post.emitn post.emitp",
-                    "vss:0.6", "outn outp"]),
-    ("column", ["signal.RLS", "post.Rdegn", "signal.RF/f", "dummy.RF/f", "post.Rdegp", "dummy.RLS"]),
-    ("devices", ["post.Qoutn1", "post.Qoutn2", SINK_GAP, "post.Qoutp1", "post.Qoutp2"]),
-    ("lanes", "S23", ["vbn", "", "outsig outdum"]),
-    ("devices", ["signal.Qsink1", "signal.Qsink2", SINK_GAP, "dummy.Qsink2", "dummy.Qsink1"]),
-    ("lanes", "S12", ["vbn", "", "post.tail", "", "post.tailin"]),
-    ("devices", ["post.Qsinkin1", "post.Qtail1", SINK_GAP, "post.Qtail2", "post.Qsinkin2"]),
-    ("lanes", "SV", ["vbn", "post.outr1 post.outr2 post.outr3 post.outr4",
-                     "signal.sink1 signal.sink2 dummy.sink2 dummy.sink1",
-                     "post.sinkin1 post.sinkin2 post.tailr1 post.tailr2"]),
-    ("resistors", "top", ["signal.Rsink1@signal.Qsink1+0.9", "post.Routn1@post.Qoutn1+0.9",
-                          "post.Rsinkin1@post.Qsinkin1+2.8", "signal.Rsink2@signal.Qsink2-0.9",
-                          "post.Routn2@post.Qoutn2+0.9", "post.Rtail1@post.Qtail1+2.8",
-                          "post.Rtail2@post.Qtail2-2.8", "post.Routp1@post.Qoutp1-0.9",
-                          "dummy.Rsink2@dummy.Qsink2+0.9", "post.Rsinkin2@post.Qsinkin2-2.8",
-                          "post.Routp2@post.Qoutp2-0.9", "dummy.Rsink1@dummy.Qsink1-0.9"]),
-    ("lanes", "V", ["fbsig fbdum", "vss:1"]),
+    ("lanes", "D", ["in ind", "", "signal.emit dummy.emit:0.6", "vss:0.6"]),
 ]
 
 # Where a pin leaves for, when not the channel next to it: CHANNEL for a Metal2 stub, CHANNEL/4 for a
@@ -64,21 +63,19 @@ FLOORPLAN = [
 # (top and bottom plate) of a MIM capacitor, which always drops on Metal4. Numbered units (Qin1, Qin2) also take the entries of their
 # base name (Qin) here and in OFFSETS.
 ROUTES = {
-    "signal.Qfol.C": "P/4", "dummy.Qfol.C": "P/4",
-    "signal.Qfol.E": "D/4", "dummy.Qfol.E": "D/4",
-    "post.Qinn.E": "D/4", "post.Qinp.E": "D/4",
-    "post.Qgainn.B": "P/4", "post.Qgainp.B": "P/4",
-    "post.Qgainn.E": "S12/4", "post.Qgainp.E": "S12/4",
-    "post.Qfoln.B": "P/4", "post.Qfolp.B": "P/4",
-    "post.Qfoln.E": "D/4", "post.Qfolp.E": "D/4",
+    "signal.Qfol.C": "P/4", "dummy.Qfol.C": "P/4", "signal.Qfol.E": "P/4", "dummy.Qfol.E": "P/4",
+    "post.Qinn.E": "P/4", "post.Qinp.E": "P/4",
+    "post.Qgainn.B": "P/4", "post.Qgainp.B": "P/4", "post.Qgainn.E": "S12/4", "post.Qgainp.E": "S12/4",
+    "post.Qfoln.B": "P/4", "post.Qfolp.B": "P/4", "post.Qfoln.E": "P", "post.Qfolp.E": "P",
     "signal.RE.1": "D", "dummy.RE.1": "D",
-    "signal.RF.1": "V", "dummy.RF.1": "V",
-    "signal.RLS.2": "S23", "dummy.RLS.2": "S23",
-    "post.Rdegn.2": "S12", "post.Rdegp.2": "S12",
+    "signal.RC.1": "P", "dummy.RC.1": "P",
+    "signal.RLS.2": "S12", "dummy.RLS.2": "S12", "post.Rdegn.2": "S12", "post.Rdegp.2": "S12",
+    **{f"{name}.1": "T" for name in ("signal.RF", "dummy.RF", "signal.RCF", "dummy.RCF", "post.Rloadn",
+                                     "post.Rloadp", "post.Rloada", "post.Rloadb", "post.Rfba", "post.Rfbb")},
     **{f"post.Qout{side}{n}.E": "SV/4" for side in "pn" for n in (1, 2)},
-    **{f"{half}.Qsink{n}.E": "SV/4" for half in ("signal", "dummy") for n in (1, 2)},
+    "signal.Qsink2.E": "SV/4", "dummy.Qsink2.E": "SV/4", "post.Qtail1.E": "SV/4", "post.Qtail2.E": "SV/4",
     "signal.Cpad.T": "D", "signal.Cpad.B": "D", "dummy.Cpad.T": "D", "dummy.Cpad.B": "D",
-    "signal.CF.T": "V", "signal.CF.B": "D", "dummy.CF.T": "V", "dummy.CF.B": "D",
+    "signal.CF.T": "T", "signal.CF.B": "P", "dummy.CF.T": "T", "dummy.CF.B": "P",
     "Creplica.T": "P", "Creplica.B": "D",
 }
 
@@ -88,22 +85,25 @@ OFFSETS = {
     "signal.Qcas.C": 3.5, "dummy.Qcas.C": -3.5, "signal.Qcas.B": 3.5, "dummy.Qcas.B": -3.5,
     "signal.Qfol.C": 1.6, "dummy.Qfol.C": -1.6, "signal.Qfol.B": 0.6, "dummy.Qfol.B": -0.6,
     "post.Qinn.B": 0.6, "post.Qinp.B": -0.6, "post.Qinn.C": -0.6, "post.Qinp.C": 0.6,
-    "post.Qgainp.B": -0.6, "post.Qgainp.C": 0.6, "post.Qfolp.B": -0.6, "post.Qfolp.C": 0.6,
+    "post.Qinn.E": 0.6, "post.Qinp.E": -0.6,
+    "post.Qgainn.B": 0.0, "post.Qgainp.B": 0.0, "post.Qgainn.E": -1.5, "post.Qgainp.E": 1.5, "post.Qgainp.C": 0.6, "post.Qfolp.B": -0.6, "post.Qfolp.C": 0.6,
     "signal.Qin.B": 3.5, "dummy.Qin.B": -3.5, "signal.Qin.E": -3.5, "dummy.Qin.E": 3.5,
+    "post.Qoutn1.E": -3.0, "post.Qoutn2.E": -3.0, "post.Qoutp1.E": 3.0, "post.Qoutp2.E": 3.0,
+    "post.Qtail1.E": 3.0, "post.Qtail2.E": -3.0,
 }
 
 # MIM capacitors: centre x, then y as an offset from the bottom of a channel, and the sides that carry
 # the top plate's strap (e or w) and the bottom plate's tab (n or s)
 CAPS = {
-    "signal.CF": (-3.3, "D", -4.0, "w", "n"),
-    "dummy.CF": (3.3, "D", -4.0, "e", "n"),
-    "signal.Cpad": (-16.0, "D", -7.0, "e", "n"),
-    "dummy.Cpad": (16.0, "D", -7.0, "w", "n"),
-    "Creplica": (27.0, "D", -8.0, "e", "n"),
+    "signal.CF": (-8.0, "P", 8.5, "w", "s"),
+    "dummy.CF": (8.0, "P", 8.5, "e", "s"),
+    "signal.Cpad": (-16.0, "D", 5.0, "e", "n"),
+    "dummy.Cpad": (16.0, "D", 5.0, "w", "n"),
+    "Creplica": (28.0, "D", 5.3, "e", "n"),
 }
 
-# Metal4 spines that join a net's lanes in several channels, at the left or right edge
-SPINES = {"vdda": ["left", "right"], "vbn": ["left"]}
+# Metal4 spines that join a net's lanes in several channels, at the left or right edge or at an x in um
+SPINES = {"vdda": ["left", "right"], "vbn": ["left"], "in": [-11.6], "ind": [11.6]}
 
 # Layers
 ACTIV, PSD, CONT = (1, 0), (14, 0), (6, 0)
@@ -501,22 +501,26 @@ class Core:
         for (channel, net) in self.lane_points:
             channels.setdefault(net, set()).add(channel)
         edge = {"left": [], "right": []}
-        for net, sides in SPINES.items():
-            for side in sides:
-                edge[side].append(net)
+        spines = []
+        for net, places in SPINES.items():
+            for place in places:
+                if place in edge:
+                    edge[place].append(net)
+                else:
+                    spines.append((net, place))
         for net, found in channels.items():
             if len(found) > 1 and net not in SPINES and net != "vss":
                 raise SystemExit(f"the net {net} has lanes in {sorted(found)} and no spine")
         content = max(max(abs(device.box.x1), abs(device.box.x2)) for device in self.devices.values())
         content = max([content] + [abs(x) for points in self.lane_points.values() for x in points])
         for side, sign in (("left", -1), ("right", 1)):
-            for index, net in enumerate(edge[side]):
-                x = sign * (content + 1.0 + index * EDGE_PITCH)
-                ys = [self.lane(channel, net)[0] for channel in channels[net]]
-                self.draw.metal(4, Box(x - WIRE / 2, min(ys) - 0.2, x + WIRE / 2, max(ys) + 0.2), net)
-                for channel in channels[net]:
-                    self.draw.cut(3, x, self.lane(channel, net)[0])
-                    self.lane_points[(channel, net)].append(x)
+            spines += [(net, sign * (content + 1.0 + index * EDGE_PITCH)) for index, net in enumerate(edge[side])]
+        for net, x in spines:
+            ys = [self.lane(channel, net)[0] for channel in channels[net]]
+            self.draw.metal(4, Box(x - WIRE / 2, min(ys) - 0.2, x + WIRE / 2, max(ys) + 0.2), net)
+            for channel in channels[net]:
+                self.draw.cut(3, x, self.lane(channel, net)[0])
+                self.lane_points[(channel, net)].append(x)
         self.ring_inner = content + 1.0 + max(len(edge["left"]), len(edge["right"])) * EDGE_PITCH + 0.6
         # Supply lanes reach the substrate ring on both sides
         for channel, lanes in self.lanes.items():
@@ -578,6 +582,14 @@ class Core:
         problems = [f"{layer[0]}/{layer[1]} off the {GRID} um grid at ({box.x1:.4f}, {box.y1:.4f})"
                     for layer, box, _ in shapes
                     if any(abs(value / GRID - round(value / GRID)) > 1e-3 for value in (box.x1, box.y1, box.x2, box.y2))]
+        cells = sorted((device.box.x1, device.box.x2, device.box.y1, device.box.y2, device.name)
+                       for device in self.devices.values() if device.kind != "cap")
+        for index, (x1, x2, y1, y2, name) in enumerate(cells):
+            for other in cells[index + 1:]:
+                if other[0] >= x2 - 1e-6:
+                    break
+                if min(x2, other[1]) - max(x1, other[0]) > 1e-6 and min(y2, other[3]) - max(y1, other[2]) > 1e-6:
+                    problems.append(f"{name} and {other[4]} overlap")
         for level, layer in METAL.items():
             regions = {}
             for shape_layer, box, net in shapes:
