@@ -93,10 +93,11 @@ OFFSETS = {
 }
 
 # MIM capacitors: centre x, then y as an offset from the bottom of a channel, and the sides that carry
-# the top plate's strap (e or w) and the bottom plate's tab (n or s)
+# the top plate's strap (e or w) and the bottom plate's tab (n or s). CF sits at the far end of RF, so
+# that the long wire is on the input, whose padding absorbs it, and not on the TIA output.
 CAPS = {
-    "signal.CF": (-8.0, "P", 8.5, "w", "s"),
-    "dummy.CF": (8.0, "P", 8.5, "e", "s"),
+    "signal.CF": (-8.0, "T", -4.0, "w", "s"),
+    "dummy.CF": (8.0, "T", -4.0, "e", "s"),
     "signal.Cpad": (-16.0, "D", 5.0, "e", "n"),
     "dummy.Cpad": (16.0, "D", 5.0, "w", "n"),
     "Creplica": (28.0, "D", 5.3, "e", "n"),
