@@ -23,7 +23,7 @@ logic is SystemVerilog cosimulated in ngspice.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes from one run of
+Every figure below is from the schematic (the drawn core, under Layout, is not in these benches yet) and comes from one run of
 `signoff run signoff/nukline.toml` on 2026-12-21, which ended SIGNOFF OPEN. The top rows run with five
 fixed-seed mismatch samples at each corner. Corners are tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C,
 worst-case resistors, capacitors and HBTs, vddd 1.08 V) and fast (ff, 2.625 V, 85 C, best case,
@@ -85,6 +85,9 @@ failed is in `signoff/pending`.
 | `make` | builds the logic image and runs the top bench at tt, then prints its table |
 | `make test` | what CI runs: the whole sign-off, the open items and the unit tests |
 | `make dc` | the headroom table (Vbe and TIA levels) at the three corners |
+| `make layout` | draws the core into build/layout/core.gds |
+| `make plot` | the picture of the core in doc/core_layout.png |
+| `make core` | the core's own sign-off: DRC, LVS, extraction and its transimpedance row |
 | `signoff sim signoff/nukline.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
 
 Tools: ngspice 45 with its Icarus bridge (d_cosim, `ivlng`), Icarus Verilog 13, Python 3 with NumPy,
@@ -97,7 +100,7 @@ the others is absent.
 |---|---|---|---|
 | TIA half (signal and dummy) | circuits/tia.sp | vdda vss in fb out x vcas vbn | 4.2 mA each |
 | Cherry-Hooper post-amplifier | circuits/postamp.sp | vdda vss inp inn outp outn fbp fbn vbn | 6.0 mA |
-| Core: two TIA halves, 150 fF replica, post-amplifier | circuits/core.sp | vdda vss in ind outp outn fbsig outsig fbdum outdum fbp fbn vcas vbn | |
+| Core: two TIA halves, 150 fF replica, post-amplifier | circuits/core.sp | vdda vss in ind outp outn fbsig outsig xsig fbdum outdum xdum fbp fbn vcas vbn | |
 | 6-bit offset DAC, +/-40 uA | circuits/dac.sp | vddd vss inp inn code5..code0 idac | 40 uA |
 | StrongARM comparator with swap gates | circuits/comparator.sp | vdda vddd vss inp inn clk swap cmp | 8 uA at 25 MHz |
 | Beta-multiplier bias | circuits/bias.sp | vdda vss vbn vcas idac | 0.45 mA |
@@ -110,6 +113,61 @@ loop bench. Kit standard cells on vddd buffer every logic signal between the log
 blocks. The benches are in `benches/`, with the photodiode model (150 fF, 10 ohm, 10 nA dark current)
 and the generated PRBS7 drive. `measure/` holds the eye, bit-error and phase-margin measurements that
 the benches run after ngspice, and `tests/` their unit tests.
+
+## Layout
+
+The core is drawn by `layout/core.py` from the kit's cells (npn13G2, rsil and cmim of SG13_dev), with
+plain rectangles for the wires and a substrate ring tied to vss. It reads its devices, sizes and nets
+from circuits/core.sp, so a resized device is redrawn as it stands. What we write by hand is the
+floorplan, a few short tables at the top of the script:
+
+- `FLOORPLAN` lists the bands of devices from the top of the core down, each a row of names left to
+  right, with the routing channels between them and the nets that each channel carries.
+- `ROUTES` says which channel a pin goes to when it is not the one next to it, and whether it goes on a
+  Metal2 stub or drops across other bands on Metal4. `OFFSETS` moves a stub along its pin.
+- `CAPS` places the MIM capacitors, and `SPINES` joins a net's lanes in different channels.
+
+Lanes run on Metal3, stubs on Metal2 and drops on Metal4. A unit that repeats a device (`Qin1`,
+`Qin2`) takes the routes of its base name, so splitting a transistor into units means adding the
+unit names to its row in common-centroid order and, where lanes now overlap, giving them lanes of
+their own. Before it writes the GDS, the script refuses off-grid shapes, overlapping devices and any
+two nets that touch or come closer than the kit's metal spacing.
+
+![Core layout](doc/core_layout.png)
+
+The picture is drawn by `make plot` (`layout/plot.py`). The collector nodes are in the middle. Below
+them are the cascodes and followers, then the input transistors and the padding capacitors. Above them
+are the post-amplifier and, at the top, the sinks with their emitter resistors. The long resistors rise
+through a gap between the sinks. RC stands on the channel that holds only xsig and xdum. CF sits at the
+output end of RF, so that the long wire is on the input, whose padding absorbs it.
+
+`signoff/core.toml` checks the drawn core alone, with `benches/core_ac.sp` as its one row. That bench
+drives the extracted core from the photodiode model and the coil, with its loops closed, the real bias
+block, 20 uA sinks in place of the DAC at code 32, and 50 fF on each output. The core is
+128.4 x 123.0 um, and `make core` on 2026-12-21 gave SIGNOFF PASS with these results:
+
+| Check or row | tt | slow | fast |
+|---|---|---|---|
+| DRC (kit deck), LVS (59 devices, 16 ports) | clean, match | | |
+| Differential transimpedance at 100 MHz, extracted (dBohm, at least 60) | 64.21 | 62.44 | 64.86 |
+
+The extracted wiring is 482 fF in total. On the nodes that set the bandwidth and the loop margins it
+is as follows. The figures count the kit cells' own terminal metal and the coupling inside a cell (x to
+col and x to emitf lie mostly inside the cascode and the follower), so the wires we draw add less.
+
+| Node | Extracted (fF) | Largest parts |
+|---|---|---|
+| xsig, xdum (collector nodes) | 3.8 each | 2.1 to vss, 0.6 to col, 0.5 to emitf |
+| col of each half (cascode emitter) | 4.1 each | 1.8 to vss, 0.7 to vcas |
+| in | 13.4 | 9.0 to vss, 0.8 to emit, 0.6 to post-amplifier inb |
+| ind | 19.2 | 13.0 to vss (the replica's bottom plate), 1.5 to vdda |
+| fbsig, fbdum | 3.1 each | 2.2 to vss |
+| outsig, outdum | 11.0 each | 4.5 to vss, 1.7 to tailin |
+| Post-amplifier ina, inb | 4.6 each | 1.5 to vss, 0.8 to tail, 0.6 to emitp (emitn) |
+| Post-amplifier colp, coln | 4.7 each | 2.1 to vss, 1.1 to vdda |
+| Post-amplifier emitp, emitn | 3.1 each | 1.0 to the TIA follower's emitter |
+| Post-amplifier tail, tailin | 15.7, 13.0 | 6.1 and 5.8 to vss, the rest to the sinks' emitters and outsig |
+| outp, outn | 10.1, 10.2 | 3.9 to vss, 2.8 to vdda |
 
 ## CPU budget
 
