@@ -26,7 +26,7 @@ dc:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --samples 0 || exit 1; done
 
 # Drawn core, its picture, and its own sign-off
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: build/layout/core.gds
 
