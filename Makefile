@@ -10,7 +10,7 @@ CORNER ?= tt
 SAMPLES ?= 30
 PARTS ?= all,families,groups
 
-.PHONY: all top cosim dc trim crossings offset-table unit test clean
+.PHONY: all top cosim dc layout plot core trim crossings offset-table unit test clean
 
 all: top
 
@@ -51,6 +51,22 @@ crossings: cosim
 	done; \
 	exit $$status
 
+# Drawn core, its picture, and its own sign-off
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py circuits/core.sp circuits/tia.sp circuits/postamp.sp
+	$(KLAYOUT_PYTHON) layout/core.py
+
+plot: doc/core_layout.png
+
+doc/core_layout.png: layout/plot.py build/layout/core.gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/core.gds $@
+
+core: layout
+	$(SIGNOFF) run signoff/core.toml
+
 # Generated PRBS7 drive
 benches/prbs7.inc: measure/prbs.py
 	$(PYTHON) -m measure.prbs > $@
@@ -59,7 +75,7 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # What CI runs: the whole sign-off of every configuration, the open items and the unit tests
-test: cosim
+test: cosim layout
 	status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

@@ -42,8 +42,4 @@ XCF fb in cap_cmim w=2.65u l=2.65u $ 10 fF of phase lead for the last loop cross
 * The pad brings the input to 150 fF at tt with the loop open, counting 3 fF for the DAC output.
 XCpad in vss cap_cmim w=8.25u l=8.25u $ 103 fF
 
-* Wire estimates
-Cwirein in vss 5f
-Cwirex x vss 2f
-Cwireout out vss 2f
 .ends tia
