@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and its fix. Figures are
+Each entry is a failure met while the design was built, with its cause and its fix. Figures are
 from schematic simulations of development decks unless a row is named.
 
 Core
@@ -113,22 +113,102 @@ length of the pattern, which does not depend on the delay.
 the waveform reader first took for a garbled file. The eye measurement keeps the last row of such a
 group. A file whose time falls is still refused.
 
-Open
-----
+Corners, crossings and mismatch
+-------------------------------
 
-**Transimpedance at corner crossings.** RF and the post-amplifier gain both follow rsil. A scratch run
-at -40 C with slow HBTs and fast rsil gave 59.1 dBohm, below the 60 dBohm of zt_mid, and one at 85 C
-with fast HBTs and slow rsil gave 67.8 dBohm. Post-amplifier loads and feedback in rppd, with the
-degeneration left in rsil, gave 62.7 to 65.5 dBohm over the three corners and both crossings in
-scratch. This is not in the design yet. The crossings configuration now carries the case in its zt_mid
-and rin rows, which read 58.97 dBohm at cold_crossed and an input resistance of 56.3 to 127.5 ohm over
-the five crossings.
+These entries come from the work that closed the corners, the crossings and the mismatch on the
+schematic before the core was drawn. Figures are from the schematic with the kit's corner models,
+through ``signoff sim`` or ``make offset-table``, on 2026-12-21.
 
-**Untrimmed offset spread.** An operating-point bench with ten fixed-seed samples at tt gave an output
-offset sigma of about 23 mV, against the 3 mV of the offset budget. Each npn13G2 instance carries its
-own emitter-area error, so every single-instance transistor in the TIA and the post-amplifier adds
-about 2.5 mV of Vbe sigma. The 15 samples of the top bench still trim to 1.9 mV or less, with untrimmed
-offsets from -31.6 to 45.4 mV. Splitting Q1, Q3, the post-amplifier input pair and the sinks into
-several instances is the planned fix. The trim_reach row now carries the case: on 30 samples at slow
-the untrimmed sigma is 19.5 mV against a trim range of +/-47.8 mV, and sample 12 ends short of zero
-at code 63.
+**Transimpedance at the crossings.** RF and the post-amplifier gain both followed rsil, whose
+temperature coefficient is +3100 ppm/K, so the differential transimpedance fell to 58.97 dBohm at
+cold_crossed (slow HBTs, fast rsil, -40 C) and rose to 67.6 dBohm at hot_crossed. The post-amplifier's
+loads and feedback resistors are now rppd and its degeneration stays rsil, so its gain goes as rppd over
+rsil and the product with RF follows rppd alone (+170 ppm/K). With only that change the transimpedance
+ran from 62.6 to 65.4 dBohm over the three corners and the five crossings. The crossings configuration
+holds the case in its zt_mid row.
+
+**Post-amplifier input near saturation at cold_crossed.** With the rppd loads and the unit transistors,
+the collector of the post-amplifier's input pair sat only 11 mV above its base (x) at cold_crossed, where
+x is highest. The first-stage loads went from 330 to 300 ohm, which gives 42 mV there and 76 mV at slow.
+
+**Untrimmed offset.** The first cut's untrimmed output sigma was 22.8 mV at tt, 19.5 mV at slow and
+25.2 mV at fast (30 samples, ``make offset-table``), and slow sample 12 ended 0.04 mV short of zero at
+code 63. The kit gives every npn13G2 instance its own emitter-area error of 10 %, whatever its Nx, so
+a matched pair only improves when it is built from repeated unit instances. The table below shows how
+the contributions moved (tt, 30 samples, one group's HBT mismatch alone, sigma in mV). Each row's samples
+draw other devices than the every-mismatch row, so the rows add in quadrature only within their sampling
+error of about 13 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch on
+     - First cut
+     - Units as drawn
+   * - Every device
+     - 22.84
+     - 11.49 (9.89 with Q1 at four units)
+   * - HBT alone
+     - 27.33
+     - 10.98
+   * - Resistors alone
+     - 4.26
+     - 4.53
+   * - Post-amplifier gain pair (2 to 4 units a side)
+     - 13.97
+     - 6.56
+   * - TIA follower Q3 (1 to 4 units a half)
+     - 11.24
+     - 4.22
+   * - Post-amplifier input pair (1 to 4 units a side)
+     - 10.11
+     - 3.57
+   * - TIA input Q1 (1 Nx=4 device to units a half)
+     - 9.47
+     - 3.69
+   * - TIA level-shift sinks (2 to 4 units a half)
+     - 3.27
+     - 1.90
+   * - Post-amplifier followers
+     - 1.79
+     - 1.66
+
+The second column was taken with Q1 at eight units a half; the design uses four, whose every-mismatch
+sigma over the same 30 samples was 9.89 mV at tt, 9.57 mV at slow and 10.42 mV at fast. Two steps
+did not pay on their own. Four gain-pair units a side in place of two lowered the total only from 21.5 to
+20.8 mV at first, because the rppd loads, still 3 um wide, had raised the resistors' share to 8.5 mV.
+Widening the rppd loads and feedback resistors to 4 and 6 um and the degeneration to 1 um brought that
+share back to 4.1 mV. Eight gain-pair units a side gave 16.9 mV but cut the bandwidth at tt from 11.7
+to 9.4 GHz through the units' capacitance on the first stage's output, so four are used.
+
+**Loop margin spent on units.** Four follower units and four post-amplifier input units a side put more
+capacitance on x, and the TIA loop's margin at its last crossing fell from 57.2 to 46.4 degrees at fast.
+It was won back by re-centring, not by removing units. CF went from 5 to 10 fF (46.4 to 59.7 degrees,
+the bandwidth at tt from 11.9 to 10.6 GHz), the emitter degeneration of Q1 went from 10 to 11 ohm of
+rhigh, and Q1 went back from eight units to four, whose smaller junction capacitance gave another 2
+degrees. The input padding was re-centred each time, so that the input still holds 150 fF with the loop
+open at AC.
+
+**Input resistance over the corners and crossings (open).** The TIA's input resistance goes as
+(RF + RLS)/(1 + A0), and A0 is about (vdda - x)/(VT + Ic RE). RF follows rsil (-21 % at -40 C, +18 %
+at 85 C, -14 % to +14 % over the process corners), so A0 would have to follow rsil too, which needs
+vdda - x to go as VT times RF. Over the corners and crossings that is a range of 2.8 to 1, while the
+headroom across RC only spans 0.44 to 0.84 V. The first cut gave 56.3 to 127.5 ohm against the
+85 to 115 ohm window. Three attempts were recorded:
+
+#. Gain tracking in the post-amplifier alone leaves Rin unchanged (56.3 to 127.5 ohm), as expected.
+#. Emitter degeneration in rhigh, whose -2300 ppm/K lets A0 rise with temperature. With the first cut's
+   devices, 10, 14 and 20 ohm of rhigh gave 72.9 to 139.4, 83.9 to 152.2 and 99.3 to 170.3 ohm (ratios of
+   1.91, 1.81 and 1.72 against 2.26 before). The temperature share fell from +16/-17 % to +5/-5 %, but
+   rhigh moves with the same process corner as rsil, so the corners' share grew to +12/-12 %. At 20 ohm the
+   bandwidth at slow_hot fell to 7.3 GHz because the ladder flattened.
+#. A level shift that follows vdda, tried with an ideal controlled source in a scratch deck on top of
+   attempt 2, as the best that any supply tracking could do: 87.5 to 141.7 ohm, a ratio of 1.62, still
+   above the 1.35 that the window allows.
+
+The design keeps 11 ohm of rhigh (attempt 2), which gives 74.5 to 138.2 ohm on the schematic. The rin
+rows of both configurations stay unmet and listed in ``signoff/pending`` with these figures.
+
+**Flatness.** Peaking and group-delay variation follow the input resistance: where Rin is low (fast and
+fast_cold) the ladder peaks. The stretch rows hold 1.5 dB and 20 ps; the figures are in the README.

@@ -72,3 +72,122 @@ Every row named here was met on the schematic in the sign-off run of 2026-12-21.
      - Bridge levels from vddd, thresholds at 0.3 and 0.7 of vddd, 100 ps edges. An unknown decision is
        a failed calibration, so done never rises.
      - Row cal_time (top bench, three corners, slow with vddd at 1.08 V).
+
+Review of the first cut and of the changed architecture
+-------------------------------------------------------
+
+Once the first cut met every locked row at the three corners, it was measured outside those rows: the
+untrimmed offset on 40 fixed-seed samples a corner, the transimpedance and input resistance at five
+crossings of the specification's ranges, and the flatness of the response. The architecture was then
+changed (a temperature-tracking post-amplifier, unit transistors, the trim reach, the crossings, the
+drawn core), and the changed architecture was read again by reviewers who had only the specification
+and the architecture, once by small calculations and once by reading alone. Findings 7 to 10 come from
+the measurements, 11 to 15 from the first reading and 16 to 18 from the second. No limit of the
+specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 24 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 7
+     - The trim covers too little of the untrimmed offset.
+     - high
+     - Sigma 24.6 mV at tt, 20.9 mV at slow and 27.2 mV at fast (40 samples, code 32) against a trim
+       range of about +/-46 mV at slow. One slow sample's code-63 output stayed at +0.04 mV, so its search
+       would end at a range end and clip.
+     - Matched transistors built from repeated unit instances where a contribution table says they
+       pay, wider matched resistors, and the TIA margin won back by re-centring CF, RE and Q1. Sigma is
+       now about 10 to 12 mV at every corner.
+     - Rows trim_reach (30 samples at every corner, and 10 at every crossing) and offset_trimmed_30;
+       ``make offset-table``.
+   * - 8
+     - The transimpedance drifts with rsil's temperature coefficient.
+     - high
+     - RF and the post-amplifier gain both followed rsil, so cold_crossed (slow HBTs, fast rsil, -40 C)
+       gave 58.97 dBohm, below the 60 of zt_mid, and hot_crossed 67.6 dBohm.
+     - Post-amplifier loads and feedback in rppd over rsil degeneration, so that the transimpedance
+       follows rppd alone.
+     - Row zt_mid in ``signoff/crossings.toml`` and in ``signoff/nukline.toml``.
+   * - 9
+     - The input resistance leaves the window in which the ladder is flat.
+     - medium
+     - Rin ran from 56 ohm (fast_cold) to 127 ohm (slow_hot). With a plain resistive termination the
+       ladder peaks 4.3 dB at 56 ohm, and above about 115 ohm the response flattens near -3 dB.
+     - Emitter degeneration in rhigh, so that A0 follows RF over temperature. The window itself is out of
+       reach in this architecture (analysis and three attempts in the design-failure notes).
+     - Row rin in both configurations, unmet and listed in ``signoff/pending``.
+   * - 10
+     - The response peaks and its group delay varies.
+     - low
+     - 2.3 dB of peaking at tt and 2.9 dB at fast near 6.5 GHz, 26 to 35 ps of group-delay variation up
+       to 8 GHz, and about 25 % overshoot in the PRBS7 eye at tt.
+     - CF raised to 10 fF while the margin was re-centred, and the input resistance raised at the fast
+       corners by the rhigh degeneration.
+     - Stretch rows peaking and gd_variation (ac bench, every corner and crossing).
+   * - 11
+     - The model could not split the chain at x once the core is drawn.
+     - high
+     - The core had no port at x, so a model would fall back on schematic blocks while the chain's AC is
+       extracted, and 10 % of extraction loss alone would fail bw_error_pct.
+     - x of each half is a core pin (xsig, xdum), labelled in the layout.
+     - Row model_bw, once the model is built (listed in ``signoff/pending``).
+   * - 12
+     - Unit transistors on x eat the TIA loop's margin.
+     - high
+     - About half a degree per femtofarad on x or at the cascode's emitter. Splitting Q1, Q3, the gain
+       pair and the sinks cost 5 degrees at fast in the first cut.
+     - Units go where the contribution table says they pay, and the margin is won back by CF, RE and
+       Q1's density. The drawn core keeps x and the cascode emitter short.
+     - Row pm_tia at every corner and crossing, on the extracted core.
+   * - 13
+     - The offset and DAC figures ignored the gain tracking.
+     - medium
+     - With the gain going as rppd over rsil, the step and the range no longer fall at cold, and the
+       plan's sigma targets contradicted each other.
+     - One target from the trim reach: the output at least 10 mV past zero at code 0 and at code 63.
+     - Row trim_reach.
+   * - 14
+     - Compensating the transimpedance does not hold the input resistance.
+     - medium
+     - Rin goes as RF/(1 + A0) whatever the post-amplifier does: 56 ohm at fast_cold and 127 ohm at
+       slow_hot in the first cut.
+     - As finding 9.
+     - Row rin, and the ac bench's peaking_db and gd_variation_ps.
+   * - 15
+     - The residual offset is not shown on the worst sample that the trim bench finds.
+     - medium
+     - The trim bench runs 30 samples and the top bench 5, so the worst of the 30 is usually not trimmed
+       on transistors.
+     - A sample number gives the same draw in every deck, so the top bench runs the trim bench's 30
+       samples at every corner.
+     - Row offset_trimmed_30.
+   * - 16
+     - Signed offset and bandwidth-error figures could pass one-sided limits far out of range.
+     - medium
+     - A sample left at -25 mV after a clipped search prints -25, which is below a lone maximum of 6.
+     - offset_trimmed_mv and offset_untrimmed_mv are magnitudes (the signed untrimmed offset is printed
+       under its own name). The model's bw_error_pct must be a magnitude too.
+     - Rows offset_trimmed and offset_trimmed_30; the bench-current runs give offsets of both signs.
+       The model is not built yet.
+   * - 17
+     - A dead or undersized offset DAC passes every calibration row.
+     - high
+     - With a sigma of a few mV, five samples fall inside 6 mV untrimmed most of the time, so a
+       disconnected DAC or one with a quarter of its current would pass.
+     - The top bench also runs with 15 uA pushed into and drawn from the input throughout, which needs
+       about 25 mV of correction in each direction.
+     - Rows offset_bench_current and clip_bench_current at every corner.
+   * - 18
+     - No bench measures bandwidth and noise on the extracted core.
+     - high
+     - core_ac reads the gain at 100 MHz alone, which wiring hardly changes, while the ac and noise
+       benches simulated the schematic.
+     - The core is listed with its layout in both configurations, so ac, noise, loop, trim and top
+       simulate the extracted core.
+     - Rows zt_mid, bw, noise_in, pm_tia and pm_postamp, extracted.
