@@ -19,92 +19,142 @@ OUTPUT = Path(os.environ.get("CORE_GDS", ROOT / "build/layout/core.gds"))
 #
 # A "lanes" entry is a routing channel: its lanes, listed top to bottom, each hold one net or several nets
 # whose spans do not overlap, with an optional width after a colon. "" is an empty lane that keeps two
-# lanes apart. "devices" and "resistors" entries are bands of kit cells, listed left to right, with a
+# lanes apart. A number after the lanes lets them reach that far into the bands above and below, over
+# the empty margin of the unit transistors, so that their stubs stay short. "devices" and "resistors" entries are bands of kit cells, listed left to right, with a
 # number for a gap in um. NAME@OTHER+DX centres a kit cell DX um right of the centre of OTHER, placed
-# higher up. A name ending in /f is flipped about the x axis (an npn13G2 then has its
-# collector at the bottom) or, for a resistor, has its first node at the bottom. "column" resistors hang
-# from the channel above through the bands below, and "riser" resistors stand on the channel below and
-# rise through the bands above; those bands leave them a gap.
-SINK_GAP = 33.0
+# higher up, and NAME@DX centres it DX um right of the middle of the core. A name ending in /f is flipped
+# about the x axis (an npn13G2 then has its collector at the bottom) or, for a resistor, has its first
+# node at the bottom. "riser" resistors stand on the channel below and rise through the bands above;
+# those bands leave them a gap.
+ORDER = "ABBABAAB"
+
+
+def matched(first, second, mark="", middle=None):
+    """Units of two matched devices in common-centroid order, A for first, with a gap in the middle."""
+    names, count = [], {first: 0, second: 0}
+    for index, letter in enumerate(ORDER):
+        device = first if letter == "A" else second
+        count[device] += 1
+        if index == 4 and middle is not None:
+            names.append(middle)
+        names.append(f"{device}{count[device]}{mark}")
+    return names
+
+
+SINK_GAP = 62.0
+RC_GAP = 4.0
 
 FLOORPLAN = [
-    ("lanes", "T", ["vdda:2", "fbn fbp", "fbsig fbdum", "vss:1"]),
-    ("resistors", "top", ["post.Routn1/f@post.Qoutn1-4.9", "post.Rsinkin1/f@post.Qsinkin1+2.2",
-                          "signal.Rsink2/f@signal.Qsink2+4.1", "post.Routn2/f@post.Qoutn2-5.0",
-                          "signal.Rsink1/f@signal.Qsink1+2.2", "post.Rtail1/f@post.Qtail1+2.3",
-                          "post.Rtail2/f@post.Qtail2-2.3", "dummy.Rsink1/f@dummy.Qsink1-2.2",
-                          "post.Routp1/f@post.Qoutp1+5.0", "dummy.Rsink2/f@dummy.Qsink2-4.1",
-                          "post.Rsinkin2/f@post.Qsinkin2-2.2", "post.Routp2/f@post.Qoutp2+4.9"]),
-    ("lanes", "SV", ["vbn", "post.sinkin1 post.sinkin2 signal.sink1 dummy.sink1",
-                     "signal.sink2 dummy.sink2 post.tailr1 post.tailr2", "post.outr1 post.outr2 post.outr3 post.outr4"]),
-    ("devices", ["post.Qsinkin1/f", "signal.Qsink1/f", SINK_GAP, "dummy.Qsink1/f", "post.Qsinkin2/f"]),
-    ("lanes", "S12", ["post.tailin", "", "outsig outdum", "", "post.tail"]),
-    ("devices", ["signal.Qsink2", "post.Qtail1", SINK_GAP, "post.Qtail2", "dummy.Qsink2"]),
+    ("lanes", "T", ["vdda:2", "fbsig fbdum", "vss:1"]),
+    ("resistors", "top", [
+        "post.Rsinkin1/f@-71", "dummy.Rsink2/f@-65.7", "signal.Rsink2/f@-63.8", "post.Routn1/f@-58",
+        "signal.Rsink1/f@-47", "dummy.Rsink1/f@-45.1", "post.Routn2/f@-40", "post.Rtail1/f@-36.5",
+        "post.Rtail2/f@+36.5", "post.Routp2/f@+40", "signal.Rsink3/f@+45.1", "dummy.Rsink3/f@+47",
+        "post.Routp1/f@+58", "dummy.Rsink4/f@+63.8", "signal.Rsink4/f@+65.7", "post.Rsinkin2/f@+71"]),
+    ("lanes", "SV", ["vbn", " ".join(["post.sinkin1 post.sinkin2 post.tailr1 post.tailr2"]
+                                     + [f"post.outr{n}" for n in range(1, 5)]
+                                     + [f"{half}.sink{n}" for half in ("signal", "dummy") for n in range(1, 5)])]),
+    ("devices", ["post.Qsinkin1/f", "signal.Qsink1/f", "dummy.Qsink1/f", SINK_GAP,
+                 "signal.Qsink3/f", "dummy.Qsink3/f", "post.Qsinkin2/f"]),
+    ("lanes", "S12", ["post.tailin", ":1", "outsig", ":1.5", "outdum", ":1", "post.tail"]),
+    ("devices", ["dummy.Qsink2", "signal.Qsink2", "post.Qtail1", SINK_GAP,
+                 "post.Qtail2", "dummy.Qsink4", "signal.Qsink4"]),
     ("lanes", "S23", ["vbn"]),
-    ("devices", ["post.Qoutn1/f", "post.Qoutn2/f", SINK_GAP, "post.Qoutp1/f", "post.Qoutp2/f"]),
-    ("riser", ["post.Rloadn@post.Qinn-9.15", "post.Rfbb@post.Qinn-7.45", "post.Rloadb@post.Qinn-5.15",
-               "post.Rdegn/f@post.Qinn-3.65", "signal.RLS/f@post.Qinn-1.55", "signal.RF@post.Qinn+0.5",
-               "signal.RCF@post.Qinn+2.55", "dummy.RCF@post.Qinp-2.55", "dummy.RF@post.Qinp-0.5",
-               "dummy.RLS/f@post.Qinp+1.55", "post.Rdegp/f@post.Qinp+3.65", "post.Rloada@post.Qinp+5.15",
-               "post.Rfba@post.Qinp+7.45", "post.Rloadp@post.Qinp+9.15"]),
-    ("lanes", "P", ["outn outp", "", "vdda:0.6", "post.coln post.colp", "", "post.inb post.ina", "",
-                    "post.emitn post.emitp", "signal.emitf dummy.emitf", "signal.colf dummy.colf", "", "in ind"]),
-    ("devices", ["post.Qfoln", "post.Qgainn", "post.Qinn", 5.0, "post.Qinp", "post.Qgainp", "post.Qfolp"]),
+    ("devices", ["post.Qoutn1/f", "post.Qoutn2/f", SINK_GAP, "post.Qoutp2/f", "post.Qoutp1/f"]),
+    ("riser", ["post.Rloadn@-27.37", "post.Rloadp@-20.47", "post.Rdegn/f@-16.09", "post.Rdegp/f@-14.23",
+               "dummy.RLS/f@-11.87", "signal.RLS/f@-9.01", "dummy.RCF@-6.15", "signal.RCF@-3.29",
+               "signal.RF@+2.54", "dummy.RF@+3.9", "post.Rfba@+7.03", "post.Rfbb@+11.93",
+               "post.Rloada@+17.83", "post.Rloadb@+24.73"]),
+    ("lanes", "G", ["outn outp", " ".join(["fbn fbp signal.emitf dummy.emitf signal.colf dummy.colf",
+                                           "post.emitp post.emitn"]),
+                    "in ind", "", "post.ina", "", "post.inb", "", "vdda:0.6", ":1", "post.coln", ":1",
+                    "post.colp", ":1", "post.tail"]),
+    ("devices", ["post.Qfoln", *matched("post.Qgainn", "post.Qgainp", middle=RC_GAP), "post.Qfolp"]),
+    ("lanes", "I", ["post.ina", ":1", "post.inb", ":1", "post.emitp", "", "post.emitn"], 1.5),
+    ("devices", matched("post.Qinn", "post.Qinp", middle=RC_GAP)),
     ("riser", ["signal.RC", "dummy.RC"]),
-    ("lanes", "U", ["xsig xdum"]),
-    ("devices", ["signal.Qcas", "signal.Qfol/f", "dummy.Qfol/f", "dummy.Qcas"]),
-    ("lanes", "C", ["vcas", "signal.col dummy.col"]),
-    ("devices", ["signal.RE", 1.0, "signal.Qin", 17.1, "dummy.Qin", 1.0, "dummy.RE"]),
-    ("lanes", "D", ["in ind", "", "signal.emit dummy.emit:0.6", "vss:0.6"]),
+    ("lanes", "X", ["xsig", "", "", "", "xdum"], 1.7),
+    ("devices", ["signal.Qcas", *matched("signal.Qfol", "dummy.Qfol", "/f"), "dummy.Qcas"]),
+    ("lanes", "C", ["signal.emitf", "dummy.emitf", "signal.colf", "dummy.colf", ":0.6", "vcas", ":1.2",
+                    "dummy.col", ":1.2", "signal.col"], 1.8),
+    ("devices", matched("signal.Qin", "dummy.Qin")),
+    ("lanes", "D", ["in", ":2", "ind", "", " ".join(f"{half}.emit{n}" for half in ("signal", "dummy") for n in range(1, 5))]),
+    ("resistors", "bottom", ["signal.RE1@-14.2", "dummy.RE4@+14.2"]),
+    ("lanes", "R1", [""]),
+    ("resistors", "bottom", ["dummy.RE1@-14.2", "signal.RE4@+14.2"]),
+    ("lanes", "R2", [""]),
+    ("resistors", "bottom", ["dummy.RE2@-14.2", "signal.RE3@+14.2"]),
+    ("lanes", "R3", [""]),
+    ("resistors", "bottom", ["signal.RE2@-14.2", "dummy.RE3@+14.2"]),
+    ("lanes", "V", ["vss", "vdda"]),
 ]
 
 # Where a pin leaves for, when not the channel next to it: CHANNEL for a Metal2 stub, CHANNEL/4 for a
 # Metal4 drop across the bands between. Pins are C, B, E of an npn13G2, 1 and 2 of a resistor, T and B
-# (top and bottom plate) of a MIM capacitor, which always drops on Metal4. Numbered units (Qin1, Qin2) also take the entries of their
-# base name (Qin) here and in OFFSETS.
+# (top and bottom plate) of a MIM capacitor, which always drops on Metal4. Numbered units (Qin1, Qin2)
+# also take the entries of their base name (Qin) here and in OFFSETS.
 ROUTES = {
-    "signal.Qfol.C": "P/4", "dummy.Qfol.C": "P/4", "signal.Qfol.E": "P/4", "dummy.Qfol.E": "P/4",
-    "post.Qinn.E": "P/4", "post.Qinp.E": "P/4",
-    "post.Qgainn.B": "P/4", "post.Qgainp.B": "P/4", "post.Qgainn.E": "S12/4", "post.Qgainp.E": "S12/4",
-    "post.Qfoln.B": "P/4", "post.Qfolp.B": "P/4", "post.Qfoln.E": "P", "post.Qfolp.E": "P",
-    "signal.RE.1": "D", "dummy.RE.1": "D",
-    "signal.RC.1": "P", "dummy.RC.1": "P",
+    "signal.Qfol.C": "C", "dummy.Qfol.C": "C", "signal.Qfol.E": "C", "dummy.Qfol.E": "C",
+    "post.Qinn.E": "I", "post.Qinp.E": "I", "post.Qgainn.E": "G", "post.Qgainp.E": "G",
+    "post.Qfoln.B": "G/4", "post.Qfolp.B": "G/4", "post.Qfoln.E": "G", "post.Qfolp.E": "G",
+    **{f"{half}.RE.{pin}": channel for half in ("signal", "dummy") for pin, channel in (("1", "D"), ("2", "V"))},
+    "signal.RC.1": "G", "dummy.RC.1": "G", "signal.RCF.1": "G", "dummy.RCF.1": "G",
     "signal.RLS.2": "S12", "dummy.RLS.2": "S12", "post.Rdegn.2": "S12", "post.Rdegp.2": "S12",
-    **{f"{name}.1": "T" for name in ("signal.RF", "dummy.RF", "signal.RCF", "dummy.RCF", "post.Rloadn",
-                                     "post.Rloadp", "post.Rloada", "post.Rloadb", "post.Rfba", "post.Rfbb")},
+    "signal.RF.1": "T", "dummy.RF.1": "T",
+    **{f"post.{name}.1": "G" for name in ("Rloadn", "Rloadp", "Rloada", "Rloadb", "Rfba", "Rfbb")},
     **{f"post.Qout{side}{n}.E": "SV/4" for side in "pn" for n in (1, 2)},
-    "signal.Qsink2.E": "SV/4", "dummy.Qsink2.E": "SV/4", "post.Qtail1.E": "SV/4", "post.Qtail2.E": "SV/4",
-    "signal.Cpad.T": "D", "signal.Cpad.B": "D", "dummy.Cpad.T": "D", "dummy.Cpad.B": "D",
-    "signal.CF.T": "T", "signal.CF.B": "P", "dummy.CF.T": "T", "dummy.CF.B": "P",
-    "Creplica.T": "P", "Creplica.B": "D",
+    "signal.Qsink2.E": "SV/4", "dummy.Qsink2.E": "SV/4", "signal.Qsink4.E": "SV/4", "dummy.Qsink4.E": "SV/4",
+    "post.Qtail1.E": "SV/4", "post.Qtail2.E": "SV/4",
+    "signal.Cpad.T": "D", "signal.Cpad.B": "V", "dummy.Cpad.T": "D", "dummy.Cpad.B": "V",
+    "signal.CF.T": "T", "signal.CF.B": "G", "dummy.CF.T": "T", "dummy.CF.B": "G",
+    "Creplica.T": "V", "Creplica.B": "D",
 }
 
 # Stub positions in x from a device's centre, where the defaults would collide
 OFFSETS = {
-    "signal.RE.1": 1.2, "signal.RE.2": -1.2, "dummy.RE.1": -1.2, "dummy.RE.2": 1.2,
-    "signal.Qcas.C": 3.5, "dummy.Qcas.C": -3.5, "signal.Qcas.B": 3.5, "dummy.Qcas.B": -3.5,
-    "signal.Qfol.C": 1.6, "dummy.Qfol.C": -1.6, "signal.Qfol.B": 0.6, "dummy.Qfol.B": -0.6,
-    "post.Qinn.B": 0.6, "post.Qinp.B": -0.6, "post.Qinn.C": -0.6, "post.Qinp.C": 0.6,
-    "post.Qinn.E": 0.6, "post.Qinp.E": -0.6,
-    "post.Qgainn.B": 0.0, "post.Qgainp.B": 0.0, "post.Qgainn.E": -1.5, "post.Qgainp.E": 1.5, "post.Qgainp.C": 0.6, "post.Qfolp.B": -0.6, "post.Qfolp.C": 0.6,
-    "signal.Qin.B": 3.5, "dummy.Qin.B": -3.5, "signal.Qin.E": -3.5, "dummy.Qin.E": 3.5,
-    "post.Qoutn1.E": -3.0, "post.Qoutn2.E": -3.0, "post.Qoutp1.E": 3.0, "post.Qoutp2.E": 3.0,
-    "post.Qtail1.E": 3.0, "post.Qtail2.E": -3.0,
+    "signal.Qcas.C": 3.5, "dummy.Qcas.C": -3.5, "signal.Qcas.E": 2.5, "dummy.Qcas.E": -2.5,
+    "signal.Qcas.B": 0.0, "dummy.Qcas.B": 0.0,
+    "post.Qfoln.B": 0.6, "post.Qfolp.B": -0.6,
+    # pins whose stubs leave the same way, kept apart
+    "signal.Qin.E": -0.6, "dummy.Qin.E": -0.6,
+    **{f"post.{name}.{pin}": offset for name in ("Qinn", "Qinp", "Qgainn", "Qgainp")
+       for pin, offset in (("C", -0.7), ("E", 0.6))},
+    # sink emitters, each under its resistor
+    "post.Qsinkin1.E": -3.825, "signal.Qsink1.E": 4.15, "dummy.Qsink1.E": -4.45, "dummy.Qsink2.E": 4.3,
+    "signal.Qsink2.E": -4.3, "post.Qtail1.E": 4.325, "post.Qoutn1.E": 2.475, "post.Qoutn2.E": 0.825,
+    "post.Qsinkin2.E": 3.825, "dummy.Qsink3.E": -4.15, "signal.Qsink3.E": 4.45, "signal.Qsink4.E": -4.3,
+    "dummy.Qsink4.E": 4.3, "post.Qtail2.E": -4.325, "post.Qoutp1.E": -2.475, "post.Qoutp2.E": -0.825, "post.Qfoln.C": -0.6, "post.Qfolp.C": 0.6,
+    # emitter resistors: pin 1 over the emitter of the unit, pin 2 clear of every unit
+    "signal.RE1.1": -9.25, "dummy.RE1.1": -2.55, "dummy.RE2.1": 4.15, "signal.RE2.1": 9.3,
+    "dummy.RE3.1": -9.3, "signal.RE3.1": -4.15, "signal.RE4.1": 2.55, "dummy.RE4.1": 9.25,
+    **{f"{half}.RE{n}.2": (-5.9 if (half, n) in (("signal", 1), ("signal", 2), ("dummy", 1), ("dummy", 2)) else 5.9)
+       for half in ("signal", "dummy") for n in range(1, 5)},
+    "signal.RC.1": 0.3, "signal.RC.2": -0.3, "dummy.RC.1": -0.3, "dummy.RC.2": 0.3,
+    "signal.RCF.1": 0.6, "signal.RCF.2": -0.6, "dummy.RCF.1": 0.6, "dummy.RCF.2": -0.6,
+    "post.Rdegn.1": -0.3, "post.Rdegn.2": 0.3, "post.Rdegp.1": -0.3, "post.Rdegp.2": 0.3,
+    **{f"post.{name}.{pin}": offset for name in ("Rloadn", "Rloadp", "Rloada", "Rloadb")
+       for pin, offset in (("1", 1.5), ("2", -1.5))},
+    **{f"post.{name}.{pin}": offset for name in ("Rfba", "Rfbb") for pin, offset in (("1", 1.0), ("2", -1.0))},
 }
 
 # MIM capacitors: centre x, then y as an offset from the bottom of a channel, and the sides that carry
 # the top plate's strap (e or w) and the bottom plate's tab (n or s). CF sits at the far end of RF, so
 # that the long wire is on the input, whose padding absorbs it, and not on the TIA output.
 CAPS = {
-    "signal.CF": (-8.0, "T", -4.0, "w", "s"),
-    "dummy.CF": (8.0, "T", -4.0, "e", "s"),
-    "signal.Cpad": (-16.0, "D", 5.0, "e", "n"),
-    "dummy.Cpad": (16.0, "D", 5.0, "w", "n"),
-    "Creplica": (28.0, "D", 5.3, "e", "n"),
+    "signal.CF": (0.0, "T", -14.0, "w", "s"),
+    "dummy.CF": (5.2, "T", -14.0, "e", "s"),
+    "signal.Cpad": (-14.2, "D", -5.1, "e", "s"),
+    "dummy.Cpad": (14.2, "D", -5.1, "w", "s"),
+    "Creplica": (30.0, "D", -5.6, "e", "n"),
 }
 
 # Metal4 spines that join a net's lanes in several channels, at the left or right edge or at an x in um
-SPINES = {"vdda": ["left", "right"], "vbn": ["left"], "in": [-11.6], "ind": [11.6]}
+SPINES = {"vdda": ["left", "right"], "vbn": ["left"], "in": [0.0], "ind": [6.5],
+          "signal.colf": [-3.89], "dummy.colf": [-6.75], "signal.emitf": [-9.01], "dummy.emitf": [-11.87],
+          "post.ina": [12.5], "post.inb": [19.0], "post.emitp": [-14.53], "post.emitn": [-16.39],
+          "post.tail": [-1.0]}
+
+RESISTORS = ("rsil", "rppd", "rhigh")
 
 # Layers
 ACTIV, PSD, CONT = (1, 0), (14, 0), (6, 0)
@@ -187,10 +237,10 @@ class Kit:
         if model == "npn13G2":
             key = (model, int(params["nx"]))
             settings = {"Nx": key[1]}
-        elif model in ("rsil", "rppd"):
+        elif model in RESISTORS:
             key = (model, params["w"], params["l"])
             settings = {"w": number(params["w"]), "l": number(params["l"])}
-            if model == "rppd":
+            if model != "rsil":
                 settings["b"] = 0
         elif model == "cap_cmim":
             key = ("cmim", params["w"], params["l"])
@@ -252,7 +302,7 @@ class Device:
             emitter = max(kit.shapes(self.cell, METAL[2]), key=lambda box: box.area())
             self.pins = {"C": (1, Box.of(collector), nets[0]), "B": (1, Box.of(base), nets[1]),
                          "E": (2, Box.of(emitter), nets[2])}
-        elif model in ("rsil", "rppd"):
+        elif model in RESISTORS:
             bottom, top = sorted(kit.shapes(self.cell, (8, 2)), key=lambda box: box.bbox().center().y)
             first, second = (bottom, top) if flip else (top, bottom)
             self.pins = {"1": (1, Box.of(first), nets[0]), "2": (1, Box.of(second), nets[1])}
@@ -265,7 +315,9 @@ class Device:
 
     @property
     def kind(self):
-        return {"npn13G2": "npn", "rsil": "resistor", "rppd": "resistor"}.get(self.model, "cap")
+        if self.model in RESISTORS:
+            return "resistor"
+        return "npn" if self.model == "npn13G2" else "cap"
 
     def place(self, x, y):
         self.x, self.y = x, y
@@ -315,6 +367,11 @@ class Drawing:
         self.labels.append(((METAL[level][0], TEXT), text, x, y))
 
 
+def reach(entry):
+    """How far a channel's lanes reach into the empty margins of the bands on either side."""
+    return entry[3] if len(entry) > 3 else 0.0
+
+
 def lane_entries(entry):
     lanes = []
     for text in entry:
@@ -354,7 +411,7 @@ class Core:
                 continue
             device = self.device(item)
             if "@" in item:
-                other, shift = re.fullmatch(r"([^+-]+)([-+][0-9.]+)?", item.split("@")[1]).groups()
+                other, shift = re.fullmatch(r"([^+-]*)([-+][0-9.]+)?", item.split("@")[1]).groups()
                 pinned.append((device, other, float(shift or 0)))
                 continue
             space = RESISTOR_SPACE if device.kind == "resistor" and placed else 0.0
@@ -367,7 +424,10 @@ class Core:
         for entry in FLOORPLAN:
             if entry[0] == "lanes":
                 lanes = lane_entries(entry[2])
-                heights.append(2 * CHANNEL_MARGIN + sum(width for _, width in lanes) + LANE_SPACE * (len(lanes) - 1))
+                height = 2 * CHANNEL_MARGIN + sum(width for _, width in lanes) + LANE_SPACE * (len(lanes) - 1)
+                heights.append(height - 2 * reach(entry))
+                if heights[-1] < 0:
+                    raise SystemExit(f"the channel {entry[1]} reaches further than its lanes need")
             elif entry[0] in ("column", "riser"):
                 heights.append(0.0)
             else:
@@ -382,7 +442,7 @@ class Core:
             bottom = y - height
             if entry[0] == "lanes":
                 self.channel_box[entry[1]] = (bottom, y)
-                level = y - CHANNEL_MARGIN
+                level = y + reach(entry) - CHANNEL_MARGIN
                 self.lanes[entry[1]] = []
                 for nets, width in lane_entries(entry[2]):
                     self.lanes[entry[1]].append((nets, level - width / 2, width))
@@ -407,7 +467,7 @@ class Core:
             y = bottom
         self.bottom = y
         for device, other, shift in later:
-            device.x = self.devices[other].centre + shift - device.local.cx
+            device.x = (self.devices[other].centre if other else 0.0) + shift - device.local.cx
         for name, (x, channel, dy, strap, tab) in CAPS.items():
             device = self.device(name)
             device.place(x - device.local.cx, self.channel_box[channel][0] + dy - device.local.cy)
