@@ -18,14 +18,17 @@ OUTPUT = Path(os.environ.get("CORE_GDS", ROOT / "build/layout/core.gds"))
 # Floorplan, from the top of the core down
 #
 # A "lanes" entry is a routing channel: its lanes, listed top to bottom, each hold one net or several nets
-# whose spans do not overlap, with an optional width after a colon. "" is an empty lane that keeps two
-# lanes apart. A number after the lanes lets them reach that far into the bands above and below, over
-# the empty margin of the unit transistors, so that their stubs stay short. "devices" and "resistors" entries are bands of kit cells, listed left to right, with a
-# number for a gap in um. NAME@OTHER+DX centres a kit cell DX um right of the centre of OTHER, placed
-# higher up, and NAME@DX centres it DX um right of the middle of the core. A name ending in /f is flipped
-# about the x axis (an npn13G2 then has its collector at the bottom) or, for a resistor, has its first
-# node at the bottom. "riser" resistors stand on the channel below and rise through the bands above;
-# those bands leave them a gap.
+# whose spans do not overlap, with an optional width after a colon. "" or ":WIDTH" is an empty lane that
+# keeps two lanes apart. A number after the lanes lets them reach that far into the bands above and
+# below, over the empty margin of the unit transistors, so that their stubs stay short. "devices" and
+# "resistors" entries are bands of kit cells, listed left to right, with a number for a gap in um.
+# NAME@OTHER+DX centres a kit cell DX um right of the centre of OTHER, placed higher up, and NAME@+DX
+# centres it DX um right of the middle of the core. A name ending in /f is flipped about the x axis (an
+# npn13G2 then has its collector at the bottom) or, for a resistor, has its first node at the bottom.
+# "riser" resistors stand on the channel below and rise through the bands above, which leave them a gap.
+#
+# Matched units alternate as ABBA BAAB, which puts the two halves' centroids together and mirrors one
+# half onto the other, so that both see the same wiring.
 ORDER = "ABBABAAB"
 
 
@@ -47,18 +50,20 @@ RC_GAP = 4.0
 FLOORPLAN = [
     ("lanes", "T", ["vdda:2", "fbsig fbdum", "vss:1"]),
     ("resistors", "top", [
-        "post.Rsinkin1/f@-71", "dummy.Rsink2/f@-65.7", "signal.Rsink2/f@-63.8", "post.Routn1/f@-58",
-        "signal.Rsink1/f@-47", "dummy.Rsink1/f@-45.1", "post.Routn2/f@-40", "post.Rtail1/f@-36.5",
-        "post.Rtail2/f@+36.5", "post.Routp2/f@+40", "signal.Rsink3/f@+45.1", "dummy.Rsink3/f@+47",
-        "post.Routp1/f@+58", "dummy.Rsink4/f@+63.8", "signal.Rsink4/f@+65.7", "post.Rsinkin2/f@+71"]),
+        "post.Rtail1/f@-75", "post.Rsinkin1/f@-71", "post.Routn1/f@-65.5", "signal.Rsink1/f@-47",
+        "dummy.Rsink1/f@-45.1", "dummy.Rsink2/f@-43.2", "signal.Rsink2/f@-41.3", "post.Routn2/f@-36.5",
+        "post.Routp2/f@+36.5", "dummy.Rsink4/f@+41.3", "signal.Rsink4/f@+43.2", "signal.Rsink3/f@+45.1",
+        "dummy.Rsink3/f@+47", "post.Routp1/f@+65.5", "post.Rsinkin2/f@+71", "post.Rtail2/f@+75"]),
     ("lanes", "SV", ["vbn", " ".join(["post.sinkin1 post.sinkin2 post.tailr1 post.tailr2"]
                                      + [f"post.outr{n}" for n in range(1, 5)]
-                                     + [f"{half}.sink{n}" for half in ("signal", "dummy") for n in range(1, 5)])]),
+                                     + [f"{half}.sink{n}" for half in ("signal", "dummy") for n in (1, 3)]
+                                     + ["signal.sink2 dummy.sink4"]),
+                     "dummy.sink2 signal.sink4"]),
     ("devices", ["post.Qsinkin1/f", "signal.Qsink1/f", "dummy.Qsink1/f", SINK_GAP,
                  "signal.Qsink3/f", "dummy.Qsink3/f", "post.Qsinkin2/f"]),
     ("lanes", "S12", ["post.tailin", ":1", "outsig", ":1.5", "outdum", ":1", "post.tail"]),
-    ("devices", ["dummy.Qsink2", "signal.Qsink2", "post.Qtail1", SINK_GAP,
-                 "post.Qtail2", "dummy.Qsink4", "signal.Qsink4"]),
+    ("devices", ["post.Qtail1", "dummy.Qsink2", "signal.Qsink2", SINK_GAP,
+                 "dummy.Qsink4", "signal.Qsink4", "post.Qtail2"]),
     ("lanes", "S23", ["vbn"]),
     ("devices", ["post.Qoutn1/f", "post.Qoutn2/f", SINK_GAP, "post.Qoutp2/f", "post.Qoutp1/f"]),
     ("riser", ["post.Rloadn@-27.37", "post.Rloadp@-20.47", "post.Rdegn/f@-16.09", "post.Rdegp/f@-14.23",
@@ -75,10 +80,11 @@ FLOORPLAN = [
     ("riser", ["signal.RC", "dummy.RC"]),
     ("lanes", "X", ["xsig", "", "", "", "xdum"], 1.7),
     ("devices", ["signal.Qcas", *matched("signal.Qfol", "dummy.Qfol", "/f"), "dummy.Qcas"]),
-    ("lanes", "C", ["signal.emitf", "dummy.emitf", "signal.colf", "dummy.colf", ":0.6", "vcas", ":1.2",
-                    "dummy.col", ":1.2", "signal.col"], 1.8),
+    ("lanes", "C", ["signal.emitf", "dummy.emitf", "signal.colf", "dummy.colf", ":3", "dummy.col", ":1.2",
+                    "signal.col"], 2.3),
     ("devices", matched("signal.Qin", "dummy.Qin")),
-    ("lanes", "D", ["in", ":2", "ind", "", " ".join(f"{half}.emit{n}" for half in ("signal", "dummy") for n in range(1, 5))]),
+    ("lanes", "D", ["in", ":2", "ind", "", " ".join(f"{half}.emit{n}" for half in ("signal", "dummy")
+                                                   for n in range(1, 5))]),
     ("resistors", "bottom", ["signal.RE1@-14.2", "dummy.RE4@+14.2"]),
     ("lanes", "R1", [""]),
     ("resistors", "bottom", ["dummy.RE1@-14.2", "signal.RE4@+14.2"]),
@@ -86,7 +92,7 @@ FLOORPLAN = [
     ("resistors", "bottom", ["dummy.RE2@-14.2", "signal.RE3@+14.2"]),
     ("lanes", "R3", [""]),
     ("resistors", "bottom", ["signal.RE2@-14.2", "dummy.RE3@+14.2"]),
-    ("lanes", "V", ["vss", "vdda"]),
+    ("lanes", "V", ["vss", "vdda", "vcas"]),
 ]
 
 # Where a pin leaves for, when not the channel next to it: CHANNEL for a Metal2 stub, CHANNEL/4 for a
@@ -94,6 +100,7 @@ FLOORPLAN = [
 # (top and bottom plate) of a MIM capacitor, which always drops on Metal4. Numbered units (Qin1, Qin2)
 # also take the entries of their base name (Qin) here and in OFFSETS.
 ROUTES = {
+    "signal.Qcas.B": "V/4", "dummy.Qcas.B": "V/4",
     "signal.Qfol.C": "C", "dummy.Qfol.C": "C", "signal.Qfol.E": "C", "dummy.Qfol.E": "C",
     "post.Qinn.E": "I", "post.Qinp.E": "I", "post.Qgainn.E": "G", "post.Qgainp.E": "G",
     "post.Qfoln.B": "G/4", "post.Qfolp.B": "G/4", "post.Qfoln.E": "G", "post.Qfolp.E": "G",
@@ -112,23 +119,24 @@ ROUTES = {
 
 # Stub positions in x from a device's centre, where the defaults would collide
 OFFSETS = {
-    "signal.Qcas.C": 3.5, "dummy.Qcas.C": -3.5, "signal.Qcas.E": 2.5, "dummy.Qcas.E": -2.5,
-    "signal.Qcas.B": 0.0, "dummy.Qcas.B": 0.0,
-    "post.Qfoln.B": 0.6, "post.Qfolp.B": -0.6,
+    "signal.Qcas.C": 3.5, "dummy.Qcas.C": -3.5, "signal.Qcas.E": 3.5, "dummy.Qcas.E": -3.5,
+    "signal.Qcas.B": -3.5, "dummy.Qcas.B": 3.5,
+    "post.Qfoln.B": 0.6, "post.Qfolp.B": -0.6, "post.Qfoln.C": -0.6, "post.Qfolp.C": 0.6,
     # pins whose stubs leave the same way, kept apart
-    "signal.Qin.E": -0.6, "dummy.Qin.E": -0.6,
+    "signal.Qin.E": -0.6, "dummy.Qin.E": -0.6, "signal.Qfol.E": 0.6, "dummy.Qfol.E": 0.6,
     **{f"post.{name}.{pin}": offset for name in ("Qinn", "Qinp", "Qgainn", "Qgainp")
        for pin, offset in (("C", -0.7), ("E", 0.6))},
     # sink emitters, each under its resistor
-    "post.Qsinkin1.E": -3.825, "signal.Qsink1.E": 4.15, "dummy.Qsink1.E": -4.45, "dummy.Qsink2.E": 4.3,
-    "signal.Qsink2.E": -4.3, "post.Qtail1.E": 4.325, "post.Qoutn1.E": 2.475, "post.Qoutn2.E": 0.825,
-    "post.Qsinkin2.E": 3.825, "dummy.Qsink3.E": -4.15, "signal.Qsink3.E": 4.45, "signal.Qsink4.E": -4.3,
-    "dummy.Qsink4.E": 4.3, "post.Qtail2.E": -4.325, "post.Qoutp1.E": -2.475, "post.Qoutp2.E": -0.825, "post.Qfoln.C": -0.6, "post.Qfolp.C": 0.6,
+    "post.Qsinkin1.E": -3.825, "signal.Qsink1.E": 4.15, "dummy.Qsink1.E": -4.45, "post.Qtail1.E": -5.975,
+    "dummy.Qsink2.E": 4.45, "signal.Qsink2.E": -3.25, "post.Qoutn1.E": -5.025, "post.Qoutn2.E": 4.325,
+    "signal.Qsink2.C": 0.6, "dummy.Qsink2.C": 0.6, "signal.Qsink4.C": 0.6, "dummy.Qsink4.C": 0.6,
+    "post.Qsinkin2.E": 3.825, "dummy.Qsink3.E": -4.15, "signal.Qsink3.E": 4.45, "post.Qtail2.E": 5.975,
+    "signal.Qsink4.E": -4.45, "dummy.Qsink4.E": 3.25, "post.Qoutp1.E": 5.025, "post.Qoutp2.E": -4.325,
     # emitter resistors: pin 1 over the emitter of the unit, pin 2 clear of every unit
     "signal.RE1.1": -9.25, "dummy.RE1.1": -2.55, "dummy.RE2.1": 4.15, "signal.RE2.1": 9.3,
     "dummy.RE3.1": -9.3, "signal.RE3.1": -4.15, "signal.RE4.1": 2.55, "dummy.RE4.1": 9.25,
-    **{f"{half}.RE{n}.2": (-5.9 if (half, n) in (("signal", 1), ("signal", 2), ("dummy", 1), ("dummy", 2)) else 5.9)
-       for half in ("signal", "dummy") for n in range(1, 5)},
+    **{f"{half}.RE{n}.2": -5.9 for half in ("signal", "dummy") for n in (1, 2)},
+    **{f"{half}.RE{n}.2": 5.9 for half in ("signal", "dummy") for n in (3, 4)},
     "signal.RC.1": 0.3, "signal.RC.2": -0.3, "dummy.RC.1": -0.3, "dummy.RC.2": 0.3,
     "signal.RCF.1": 0.6, "signal.RCF.2": -0.6, "dummy.RCF.1": 0.6, "dummy.RCF.2": -0.6,
     "post.Rdegn.1": -0.3, "post.Rdegn.2": 0.3, "post.Rdegp.1": -0.3, "post.Rdegp.2": 0.3,
@@ -145,7 +153,7 @@ CAPS = {
     "dummy.CF": (5.2, "T", -14.0, "e", "s"),
     "signal.Cpad": (-14.2, "D", -5.1, "e", "s"),
     "dummy.Cpad": (14.2, "D", -5.1, "w", "s"),
-    "Creplica": (30.0, "D", -5.6, "e", "n"),
+    "Creplica": (30.0, "D", -5.6, "w", "n"),
 }
 
 # Metal4 spines that join a net's lanes in several channels, at the left or right edge or at an x in um
@@ -428,7 +436,7 @@ class Core:
                 heights.append(height - 2 * reach(entry))
                 if heights[-1] < 0:
                     raise SystemExit(f"the channel {entry[1]} reaches further than its lanes need")
-            elif entry[0] in ("column", "riser"):
+            elif entry[0] == "riser":
                 heights.append(0.0)
             else:
                 devices = [self.device(item) for item in entry[-1] if not isinstance(item, (int, float))]
