@@ -153,14 +153,14 @@ CAPS = {
     "dummy.CF": (5.2, "T", -14.0, "e", "s"),
     "signal.Cpad": (-14.2, "D", -5.1, "e", "s"),
     "dummy.Cpad": (14.2, "D", -5.1, "w", "s"),
-    "Creplica": (30.0, "D", -5.6, "w", "n"),
+    "Creplica": (30.0, "D", -4.6, "w", "n"),
 }
 
 # Metal4 spines that join a net's lanes in several channels, at the left or right edge or at an x in um
 SPINES = {"vdda": ["left", "right"], "vbn": ["left"], "in": [0.0], "ind": [6.5],
           "signal.colf": [-3.89], "dummy.colf": [-6.75], "signal.emitf": [-9.01], "dummy.emitf": [-11.87],
           "post.ina": [12.5], "post.inb": [19.0], "post.emitp": [-14.53], "post.emitn": [-16.39],
-          "post.tail": [-1.0]}
+          "post.tail": [-25.0]}
 
 RESISTORS = ("rsil", "rppd", "rhigh")
 
