@@ -49,7 +49,7 @@ vddd 1.32 V).
 
 The model rows (bandwidth agreement and the model eye), the logic bench, the reset test and the
 OpenROAD flow are not built yet and are listed in `signoff/pending`, with the drawn core, the datasheet
-and three of the four planted faults. The design failures met so far, and two known misses outside the
+and two of the four planted faults. The design failures met so far, and two known misses outside the
 locked corners, are in `doc/design_failures.rst`. The review of the architecture is in `doc/design_review.rst`.
 
 ## Headroom
@@ -109,7 +109,7 @@ those of `signoff/nukline.toml`.
 | `make crossings` | the top bench once at each of the five crossings, outside CI |
 | `make layout` | draws the core into build/layout/core.gds |
 | `make plot` | the picture of the core in doc/core_layout.png |
-| `make core` | the core's own sign-off: DRC, LVS, extraction and its transimpedance row |
+| `make core` | the core's own sign-off: DRC, LVS, extraction, its transimpedance row and its layout fault |
 | `signoff sim signoff/nukline.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
 
 Tools: ngspice 45 with its Icarus bridge (d_cosim, `ivlng`), Icarus Verilog 13, Python 3 with NumPy,
@@ -138,58 +138,81 @@ the benches run after ngspice, and `tests/` their unit tests.
 
 ## Layout
 
-The core is drawn by `layout/core.py` from the kit's cells (npn13G2, rsil and cmim of SG13_dev), with
-plain rectangles for the wires and a substrate ring tied to vss. It reads its devices, sizes and nets
-from circuits/core.sp, so a resized device is redrawn as it stands. What we write by hand is the
-floorplan, a few short tables at the top of the script:
+The core is drawn by `layout/core.py` from the kit's cells (npn13G2, rsil, rppd, rhigh and cmim of
+SG13_dev), with plain rectangles for the wires and a substrate ring tied to vss. It reads its devices,
+sizes and nets from circuits/core.sp, so a resized device is redrawn as it stands. What we write by hand
+is the floorplan, a few short tables at the top of the script:
 
 - `FLOORPLAN` lists the bands of devices from the top of the core down, each a row of names left to
-  right, with the routing channels between them and the nets that each channel carries.
+  right, with the routing channels between them and the nets that each channel carries. A channel may
+  reach into the empty margins of the unit transistors on either side, which keeps the stubs short.
 - `ROUTES` says which channel a pin goes to when it is not the one next to it, and whether it goes on a
   Metal2 stub or drops across other bands on Metal4. `OFFSETS` moves a stub along its pin.
 - `CAPS` places the MIM capacitors, and `SPINES` joins a net's lanes in different channels.
 
-Lanes run on Metal3, stubs on Metal2 and drops on Metal4. A unit that repeats a device (`Qin1`,
-`Qin2`) takes the routes of its base name, so splitting a transistor into units means adding the
-unit names to its row in common-centroid order and, where lanes now overlap, giving them lanes of
-their own. Before it writes the GDS, the script refuses off-grid shapes, overlapping devices and any
-two nets that touch or come closer than the kit's metal spacing.
+Lanes run on Metal3, stubs on Metal2, and drops and spines on Metal4. A unit that repeats a device
+(`Qin1`, `Qin2`) takes the routes of its base name, and `matched()` writes a row of units of two matched
+devices in the order A B B A B A A B. Before it writes the GDS, the script refuses off-grid shapes,
+overlapping devices and any two nets that touch or come closer than the kit's metal spacing.
 
 ![Core layout](doc/core_layout.png)
 
-The picture is drawn by `make plot` (`layout/plot.py`). The collector nodes are in the middle. Below
-them are the cascodes and followers, then the input transistors and the padding capacitors. Above them
-are the post-amplifier and, at the top, the sinks with their emitter resistors. The long resistors rise
-through a gap between the sinks. RC stands on the channel that holds only xsig and xdum. CF sits at the
-output end of RF, so that the long wire is on the input, whose padding absorbs it.
+The picture is drawn by `make plot` (`layout/plot.py`). The matched transistors sit in the middle, one
+row of eight units for each group. The signal half and the post-amplifier's n side always take the A
+places, which puts the centroids of the two halves together and makes each half's wiring the mirror
+image of the other's. From the bottom up:
+
+| Band | Devices | Arrangement |
+|---|---|---|
+| Emitter resistors | RE units, rhigh 19 x 0.5 um | four rows of two, row k holding the resistors of the units in places k and 7 - k, each under its own unit |
+| Input transistors | Q1 units | s d d s d s s d |
+| Followers | Q3 units, with the cascode Q2 of each half at the row's ends | s d d s d s s d |
+| Post-amplifier input pair | Qinn, Qinp units | n p p n, gap for RC, p n n p |
+| Gain pair | Qgainn, Qgainp units, with the output followers at the ends | n p p n, gap, p n n p |
+| Sinks | level-shift sinks innermost on both sides, the post-amplifier's sinks outside | s d, d s on the left and their mirror on the right |
+
+The x lanes of both halves have the channel between the followers and the post-amplifier inputs to
+themselves, with three empty lanes between them. The cascode emitters (col) run at the bottom of the
+channel above Q1, with a 3 um empty lane between them and the followers' collector and emitter lanes,
+and vcas drops outside Q1 to the bottom channel. RC stands in the gap of the post-amplifier rows. Above
+the gain pair, the other resistors stand in pairs in the gap between the sink rows: RLS, RCF and RF of
+the two halves, and the post-amplifier's loads, feedback and degeneration resistors. The sinks hang
+their emitter resistors from the top channel, and the level-shift sinks of the two halves sit next to
+each other, so their Rsink units alternate. CF sits at the output end of RF, so that the long wire is on
+the input, whose padding absorbs it.
 
 `signoff/core.toml` checks the drawn core alone, with `benches/core_ac.sp` as its one row. That bench
 drives the extracted core from the photodiode model and the coil, with its loops closed, the real bias
-block, 20 uA sinks in place of the DAC at code 32, and 50 fF on each output. The core is
-128.4 x 123.0 um, and `make core` on 2026-12-21 gave SIGNOFF PASS with these results:
+block, 20 uA sinks in place of the DAC at code 32, and 50 fF on each output. It also plants a layout
+fault (`tests/faults/follower_base_on_neighbour.patch`), a base stub of a dummy follower unit that lands
+on the signal unit beside it. The core is 167.1 x 166.2 um, and `make core` on 2026-12-22 gave SIGNOFF
+PASS with these results:
 
 | Check or row | tt | slow | fast |
 |---|---|---|---|
-| DRC (kit deck), LVS (59 devices, 16 ports) | clean, match | | |
-| Differential transimpedance at 100 MHz, extracted (dBohm, at least 60) | 64.21 | 62.44 | 64.86 |
+| DRC (kit deck), LVS (97 devices, 16 ports) | clean, match | | |
+| Differential transimpedance at 100 MHz, extracted (dBohm, at least 60) | 64.39 | 65.09 | 63.61 |
+| Planted layout fault | caught by LVS (xsig and xdum shorted) | | |
 
-The extracted wiring is 482 fF in total. On the nodes that set the bandwidth and the loop margins it
-is as follows. The figures count the kit cells' own terminal metal and the coupling inside a cell (x to
-col and x to emitf lie mostly inside the cascode and the follower), so the wires we draw add less.
+The extracted wiring is 710 fF in total. On the nodes that set the bandwidth and the loop margins it
+is as follows. The figures count the kit cells' own terminal metal and the coupling inside a cell. On x
+the cells alone give about 3.6 fF (1.15 fF on the cascode's collector, 0.28 fF on each of the eight unit
+bases and 0.2 fF on RC's pin), and on col about 3.2 fF, so the wires we draw add about 5.6 fF on x and
+4.3 to 4.8 fF on col.
 
 | Node | Extracted (fF) | Largest parts |
 |---|---|---|
-| xsig, xdum (collector nodes) | 3.8 each | 2.1 to vss, 0.6 to col, 0.5 to emitf |
-| col of each half (cascode emitter) | 4.1 each | 1.8 to vss, 0.7 to vcas |
-| in | 13.4 | 9.0 to vss, 0.8 to emit, 0.6 to post-amplifier inb |
-| ind | 19.2 | 13.0 to vss (the replica's bottom plate), 1.5 to vdda |
-| fbsig, fbdum | 3.1 each | 2.2 to vss |
-| outsig, outdum | 11.0 each | 4.5 to vss, 1.7 to tailin |
-| Post-amplifier ina, inb | 4.6 each | 1.5 to vss, 0.8 to tail, 0.6 to emitp (emitn) |
-| Post-amplifier colp, coln | 4.7 each | 2.1 to vss, 1.1 to vdda |
-| Post-amplifier emitp, emitn | 3.1 each | 1.0 to the TIA follower's emitter |
-| Post-amplifier tail, tailin | 15.7, 13.0 | 6.1 and 5.8 to vss, the rest to the sinks' emitters and outsig |
-| outp, outn | 10.1, 10.2 | 3.9 to vss, 2.8 to vdda |
+| xsig, xdum (collector nodes) | 9.2, 9.1 | 4.6 to vss, 1.2 to the post-amplifier's emitter, 1.1 to each other |
+| col of the signal and dummy half (cascode emitter) | 7.4, 7.9 | 3.8 and 4.3 to vss, 0.9 to each other |
+| in | 17.9 | 9.5 to vss, 2.2 to ind |
+| ind | 23.7 | 13.6 to vss (the replica's bottom plate), 2.2 to in |
+| fbsig, fbdum | 5.2, 5.0 | 3.7 and 3.5 to vss, 1.0 to each other |
+| outsig, outdum | 16.5, 16.2 | 6.8 and 6.7 to vss, 2.5 to the post-amplifier's tails, 2.3 to each other |
+| Follower emitters, signal and dummy (emitf) | 12.8, 16.2 | 5.1 to each other, 2.9 to vss |
+| Follower collectors, signal and dummy (colf) | 14.6, 12.1 | 4.9 to each other, 2.3 and 2.8 to vss |
+| Post-amplifier ina, inb | 13.7, 14.3 | 6.3 and 6.7 to vss, 2.0 to each other |
+| Post-amplifier colp, coln | 10.8, 11.2 | 4.8 and 5.1 to vss, 2.8 and 1.8 to tail |
+| outp, outn | 10.1, 10.2 | 4.6 to vss, 2.1 to vdda |
 
 ## CPU budget
 
