@@ -557,7 +557,11 @@ class Core:
             self.draw.metal(5, Box(x - 0.4, plate.cy, x + 0.4, y + (0.4 if tab == "n" else -0.4)), net)
         self.draw.stack(x, y, 4, 5, net)
         sign = 1 if lane_y > y else -1
-        self.draw.metal(4, Box(x - WIRE / 2, y - 0.15 * sign, x + WIRE / 2, lane_y + 0.1 * sign), net)
+        start, end = y - 0.15 * sign, lane_y + 0.1 * sign
+        if abs(end - start) < 0.6:
+            # A plate right beside its lane would leave a Metal4 piece under the kit's least area (M4.d).
+            start = end - 0.6 * sign
+        self.draw.metal(4, Box(x - WIRE / 2, start, x + WIRE / 2, end), net)
         self.draw.cut(3, x, lane_y)
         self.reach(channel, net, x)
 
