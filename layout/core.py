@@ -78,7 +78,7 @@ FLOORPLAN = [
     ("lanes", "I", ["post.ina", ":1", "post.inb", ":1", "post.emitp", "", "post.emitn"], 1.5),
     ("devices", matched("post.Qinn", "post.Qinp", middle=RC_GAP)),
     ("riser", ["signal.RC", "dummy.RC"]),
-    ("lanes", "X", ["xsig", "", "", "", "xdum"], 1.7),
+    ("lanes", "X", ["xdum", "", "", "", "xsig"], 1.7),
     ("devices", ["signal.Qcas", *matched("signal.Qfol", "dummy.Qfol", "/f"), "dummy.Qcas"]),
     ("lanes", "C", ["signal.emitf", "dummy.emitf", "signal.colf", "dummy.colf", ":3", "dummy.col", ":1.2",
                     "signal.col"], 2.3),

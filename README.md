@@ -197,12 +197,12 @@ PASS with these results:
 The extracted wiring is 710 fF in total. On the nodes that set the bandwidth and the loop margins it
 is as follows. The figures count the kit cells' own terminal metal and the coupling inside a cell. On x
 the cells alone give about 3.6 fF (1.15 fF on the cascode's collector, 0.28 fF on each of the eight unit
-bases and 0.2 fF on RC's pin), and on col about 3.2 fF, so the wires we draw add about 5.6 fF on x and
+bases and 0.2 fF on RC's pin), and on col about 3.2 fF, so the wires we draw add about 5.5 fF on x and
 4.3 to 4.8 fF on col.
 
 | Node | Extracted (fF) | Largest parts |
 |---|---|---|
-| xsig, xdum (collector nodes) | 9.2, 9.1 | 4.6 to vss, 1.2 to the post-amplifier's emitter, 1.1 to each other |
+| xsig, xdum (collector nodes) | 9.1, 9.2 | 4.5 to vss, 1.1 to each other, 0.9 to 1.3 to the emitters of Q3 and of the post-amplifier's inputs |
 | col of the signal and dummy half (cascode emitter) | 7.4, 7.9 | 3.8 and 4.3 to vss, 0.9 to each other |
 | in | 17.9 | 9.5 to vss, 2.2 to ind |
 | ind | 23.7 | 13.6 to vss (the replica's bottom plate), 2.2 to in |
