@@ -4,16 +4,16 @@
 * Input stage and cascode
 * RE is rhigh because its negative TC makes the open-loop gain rise with temperature, as RF does,
 * which holds the input resistance closer to the ladder's 100 ohm.
-XQin1 col in emit1 vss npn13G2 Nx=1 $ four units, 0.52 mA each at tt
+XQin1 col in emit1 vss npn13G2 Nx=1 $ four units, 0.65 mA each at tt
 XQin2 col in emit2 vss npn13G2 Nx=1
 XQin3 col in emit3 vss npn13G2 Nx=1
 XQin4 col in emit4 vss npn13G2 Nx=1
-XRE1 emit1 vss vss rhigh w=19u l=0.5u $ 44 ohm a unit, 11 ohm in all
-XRE2 emit2 vss vss rhigh w=19u l=0.5u
-XRE3 emit3 vss vss rhigh w=19u l=0.5u
-XRE4 emit4 vss vss rhigh w=19u l=0.5u
+XRE1 emit1 vss vss rhigh w=28u l=0.5u $ 30 ohm a unit, 7.5 ohm in all
+XRE2 emit2 vss vss rhigh w=28u l=0.5u
+XRE3 emit3 vss vss rhigh w=28u l=0.5u
+XRE4 emit4 vss vss rhigh w=28u l=0.5u
 XQcas x vcas col vss npn13G2 Nx=4 $ same density as Qin
-XRC vdda x vss rsil w=1u l=42u $ 300 ohm, 2.1 mA at tt from what the headroom leaves
+XRC vdda x vss rsil w=1u l=33.4u $ 240 ohm, 2.6 mA at tt from what the headroom leaves, x pole high for the loop margin
 
 * Follower and level shift
 * RCF drops about 0.3 V so that the follower stays below 1.5 V VCE at fast.
@@ -39,7 +39,8 @@ XRF fb in vss rsil w=0.5u l=71.5u $ 980 ohm, sets Rin near 100 ohm at tt
 XCF fb in cap_cmim w=2.65u l=2.65u $ 10 fF of phase lead for the last loop crossing
 
 * Input padding
-* The pad brings the input to 150 fF at tt with the loop open, counting 3 fF for the DAC output.
-XCpad in vss cap_cmim w=8.25u l=8.25u $ 103 fF
+* The pad brings the input to 150 fF at tt with the loop open at AC, counting the DAC output and the
+* extracted wiring on in, about 18 fF.
+XCpad in vss cap_cmim w=7.38u l=7.38u $ 84 fF
 
 .ends tia
