@@ -116,27 +116,28 @@ group. A file whose time falls is still refused.
 Corners, crossings and mismatch
 -------------------------------
 
-These entries come from the work that closed the corners, the crossings and the mismatch on the
-schematic before the core was drawn. Figures are from the schematic with the kit's corner models,
-through ``signoff sim`` or ``make offset-table``, on 2026-12-21.
+These entries come from the work that closed the corners, the crossings and the mismatch, first on
+the schematic and then on the drawn core. Figures are from the kit's corner models through
+``signoff sim`` or ``make offset-table`` on 2026-12-21, on the schematic unless they say extracted.
 
 **Transimpedance at the crossings.** RF and the post-amplifier gain both followed rsil, whose
 temperature coefficient is +3100 ppm/K, so the differential transimpedance fell to 58.97 dBohm at
 cold_crossed (slow HBTs, fast rsil, -40 C) and rose to 67.6 dBohm at hot_crossed. The post-amplifier's
 loads and feedback resistors are now rppd and its degeneration stays rsil, so its gain goes as rppd over
 rsil and the product with RF follows rppd alone (+170 ppm/K). With only that change the transimpedance
-ran from 62.6 to 65.4 dBohm over the three corners and the five crossings. The crossings configuration
-holds the case in its zt_mid row.
+ran from 62.6 to 65.4 dBohm over the three corners and the five crossings, and the degeneration was then
+raised from 320 to 360 ohm to centre it near 64.3 dBohm at tt.
 
 **Post-amplifier input near saturation at cold_crossed.** With the rppd loads and the unit transistors,
 the collector of the post-amplifier's input pair sat only 11 mV above its base (x) at cold_crossed, where
-x is highest. The first-stage loads went from 330 to 300 ohm, which gives 42 mV there and 76 mV at slow.
+x is highest. The first-stage loads went from 330 to 300 ohm. In the final design the margin is 21 mV at
+cold_crossed and 59 mV at slow, which is reverse bias and safe for an HBT.
 
 **Untrimmed offset.** The first cut's untrimmed output sigma was 22.8 mV at tt, 19.5 mV at slow and
 25.2 mV at fast (30 samples, ``make offset-table``), and slow sample 12 ended 0.04 mV short of zero at
 code 63. The kit gives every npn13G2 instance its own emitter-area error of 10 %, whatever its Nx, so
-a matched pair only improves when it is built from repeated unit instances. The table below shows how
-the contributions moved (tt, 30 samples, one group's HBT mismatch alone, sigma in mV). Each row's samples
+a matched pair only improves when it is built from repeated unit instances. The table shows how the
+contributions moved (tt, 30 samples, sigma in mV, one group's HBT mismatch alone). Each row's samples
 draw other devices than the every-mismatch row, so the rows add in quadrature only within their sampling
 error of about 13 %.
 
@@ -145,70 +146,102 @@ error of about 13 %.
 
    * - Mismatch on
      - First cut
-     - Units as drawn
+     - Final design
    * - Every device
      - 22.84
-     - 11.49 (9.89 with Q1 at four units)
+     - 9.93
    * - HBT alone
      - 27.33
-     - 10.98
+     - 12.92
    * - Resistors alone
      - 4.26
-     - 4.53
-   * - Post-amplifier gain pair (2 to 4 units a side)
+     - 3.86
+   * - Post-amplifier gain pair (2 to 4 Nx=1 units a side)
      - 13.97
      - 6.56
-   * - TIA follower Q3 (1 to 4 units a half)
+   * - TIA input Q1 (one Nx=4 device to four Nx=1 units a half)
+     - 9.47
+     - 5.16
+   * - TIA follower Q3 (one Nx=2 device to four Nx=1 units a half)
      - 11.24
-     - 4.22
+     - 4.21
    * - Post-amplifier input pair (1 to 4 units a side)
      - 10.11
      - 3.57
-   * - TIA input Q1 (1 Nx=4 device to units a half)
-     - 9.47
-     - 3.69
    * - TIA level-shift sinks (2 to 4 units a half)
      - 3.27
-     - 1.90
+     - 1.89
    * - Post-amplifier followers
      - 1.79
      - 1.66
 
-The second column was taken with Q1 at eight units a half; the design uses four, whose every-mismatch
-sigma over the same 30 samples was 9.89 mV at tt, 9.57 mV at slow and 10.42 mV at fast. Two steps
-did not pay on their own. Four gain-pair units a side in place of two lowered the total only from 21.5 to
-20.8 mV at first, because the rppd loads, still 3 um wide, had raised the resistors' share to 8.5 mV.
-Widening the rppd loads and feedback resistors to 4 and 6 um and the degeneration to 1 um brought that
-share back to 4.1 mV. Eight gain-pair units a side gave 16.9 mV but cut the bandwidth at tt from 11.7
-to 9.4 GHz through the units' capacitance on the first stage's output, so four are used.
+With every mismatch on, the final design's sigma is 9.93 mV at tt, 9.62 mV at slow and 10.44 mV at fast,
+and the smallest trim reach over the 30 samples is 44.2, 38.8 and 48.6 mV (``make offset-table`` on the
+final schematic). Two steps did not pay on their own. Four gain-pair units a side in place of two
+lowered the total only from 21.5 to 20.8 mV at first, because the rppd loads, still 3 um wide, had raised
+the resistors' share to 8.5 mV. Widening the rppd loads to 6 um, the feedback resistors to 4 um and the
+degeneration to 1 um brought that share back to 4.1 mV. Eight gain-pair units a side gave 16.9 mV but
+cut the bandwidth at tt from 11.7 to 9.4 GHz through the units' capacitance on the first stage's output,
+so four are used. Q1 was first split into eight units, which added 20 fF at the input and took two
+degrees of loop margin at fast without a clear gain in sigma, so it has four.
 
 **Loop margin spent on units.** Four follower units and four post-amplifier input units a side put more
-capacitance on x, and the TIA loop's margin at its last crossing fell from 57.2 to 46.4 degrees at fast.
-It was won back by re-centring, not by removing units. CF went from 5 to 10 fF (46.4 to 59.7 degrees,
-the bandwidth at tt from 11.9 to 10.6 GHz), the emitter degeneration of Q1 went from 10 to 11 ohm of
-rhigh, and Q1 went back from eight units to four, whose smaller junction capacitance gave another 2
-degrees. The input padding was re-centred each time, so that the input still holds 150 fF with the loop
-open at AC.
+capacitance on x, and the TIA loop's margin at its last crossing fell from 55.9 to 46.4 degrees at fast.
+It was won back by re-centring, not by removing units: CF went from 5 to 10 fF (the bandwidth at tt from
+11.7 to 10.3 GHz), Q1 went back from eight units to four, and the rhigh degeneration was set together
+with RC (see the next entry and "Loop margin after extraction" below). The input padding was re-centred
+each time, so that the input holds 150 fF with the loop open at AC.
 
 **Input resistance over the corners and crossings (open).** The TIA's input resistance goes as
 (RF + RLS)/(1 + A0), and A0 is about (vdda - x)/(VT + Ic RE). RF follows rsil (-21 % at -40 C, +18 %
 at 85 C, -14 % to +14 % over the process corners), so A0 would have to follow rsil too, which needs
 vdda - x to go as VT times RF. Over the corners and crossings that is a range of 2.8 to 1, while the
 headroom across RC only spans 0.44 to 0.84 V. The first cut gave 56.3 to 127.5 ohm against the
-85 to 115 ohm window. Three attempts were recorded:
+85 to 115 ohm window, a spread of 2.26 to 1 where the window allows 1.35. Three attempts were recorded:
 
 #. Gain tracking in the post-amplifier alone leaves Rin unchanged (56.3 to 127.5 ohm), as expected.
 #. Emitter degeneration in rhigh, whose -2300 ppm/K lets A0 rise with temperature. With the first cut's
-   devices, 10, 14 and 20 ohm of rhigh gave 72.9 to 139.4, 83.9 to 152.2 and 99.3 to 170.3 ohm (ratios of
-   1.91, 1.81 and 1.72 against 2.26 before). The temperature share fell from +16/-17 % to +5/-5 %, but
-   rhigh moves with the same process corner as rsil, so the corners' share grew to +12/-12 %. At 20 ohm the
-   bandwidth at slow_hot fell to 7.3 GHz because the ladder flattened.
+   devices, 10, 14 and 20 ohm of rhigh gave 72.9 to 139.4, 83.9 to 152.2 and 99.3 to 170.3 ohm (spreads
+   of 1.91, 1.81 and 1.72 to 1). The temperature share fell from +16/-17 % to +5/-5 %, but rhigh moves
+   with the same process corner as rsil, so the corners' share grew to +12/-12 %. At 20 ohm the bandwidth
+   at slow_hot fell to 7.3 GHz because the ladder flattened.
 #. A level shift that follows vdda, tried with an ideal controlled source in a scratch deck on top of
-   attempt 2, as the best that any supply tracking could do: 87.5 to 141.7 ohm, a ratio of 1.62, still
-   above the 1.35 that the window allows.
+   attempt 2, as the best that any supply tracking could do: 87.5 to 141.7 ohm, a spread of 1.62 to 1,
+   still above the 1.35 that the window allows.
 
-The design keeps 11 ohm of rhigh (attempt 2), which gives 74.5 to 138.2 ohm on the schematic. The rin
-rows of both configurations stay unmet and listed in ``signoff/pending`` with these figures.
+The design keeps the rhigh degeneration of attempt 2. On the extracted core it gives 74.8 ohm
+(fast_cold) to 141.0 ohm (slow_hot), a spread of 1.88 to 1, with 86.4, 104.2 and 122.7 ohm at fast, tt and
+slow. The rin rows of both configurations stay unmet and listed in ``signoff/pending`` as out of reach.
 
 **Flatness.** Peaking and group-delay variation follow the input resistance: where Rin is low (fast and
-fast_cold) the ladder peaks. The stretch rows hold 1.5 dB and 20 ps; the figures are in the README.
+fast_cold) the ladder peaks. The stretch rows hold 1.5 dB and 20 ps, and the figures are in the README.
+
+Drawn core
+----------
+
+**Collector node loaded by the post-amplifier wiring.** The first drawing put about 5 fF of wiring on
+each x and 3 fF of Miller coupling between the post-amplifier's ina and colp. The post-amplifier was
+moved into its own row above x, and RC stands on a channel that carries only xsig and xdum (3.8 fF
+extracted on each x in that drawing).
+
+**Common-centroid rows on x.** With the units interleaved (s d d s d s s d for Q1, Q3 and both
+post-amplifier pairs), each half's x runs along a row of about 49 um, and the extracted wiring on x is
+9.1 fF a half, of which the kit cells' own terminals are about 3.6 fF. No lane spacing or stub variant
+brought it under 9 fF. Stripping one net's extracted wiring at fast showed where the loop margin goes:
+1.0 degree for x (9.2 fF), 0.7 for the cascode emitter (7.5 fF), 2.0 for the follower's emitter
+(10.6 fF), 1.6 for its collector (10.5 fF) and 3.8 for the TIA output (17.9 fF), about 0.1 degree per
+femtofarad on x rather than the half degree the plan assumed.
+
+**Loop margin after extraction.** On the extracted core, with the padding reduced by the 18 fF of
+extracted wiring on the input, the TIA loop's margin at fast fell from 62.0 (schematic without wire
+estimates) to 51.5 degrees. More CF (12.6 fF) gave 53.4 degrees but cut the bandwidth at slow_hot to
+7.1 GHz, because the high input resistance there already flattens the ladder. RC went from 300 to 240 ohm,
+which raises the x pole, and the rhigh degeneration from 11 to 7.5 ohm, which holds A0 and so the input
+resistance where it was: 56.3 degrees at fast and 7.8 GHz at slow_hot. The degeneration cannot go lower
+in this drawing, because a wider rhigh no longer fits under its Q1 unit.
+
+**Planted CF fault on a drawn core.** The fault that drops CF from the TIA was a netlist patch. With the
+core simulated extracted, the netlist change alone left the drawn CF in place, and the layout script
+refused a netlist without CF because its capacitor table still placed it. The patch now drops CF from
+the netlist and from the table, and the fault remakes the layout in its copy. Without CF the extracted
+loop margin is 31, 45 and 23 degrees at tt, slow and fast.

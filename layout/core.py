@@ -85,13 +85,13 @@ FLOORPLAN = [
     ("devices", matched("signal.Qin", "dummy.Qin")),
     ("lanes", "D", ["in", ":2", "ind", "", " ".join(f"{half}.emit{n}" for half in ("signal", "dummy")
                                                    for n in range(1, 5))]),
-    ("resistors", "bottom", ["signal.RE1@-14.2", "dummy.RE4@+14.2"]),
+    ("resistors", "bottom", ["signal.RE1@-14.6", "dummy.RE4@+14.6"]),
     ("lanes", "R1", [""]),
-    ("resistors", "bottom", ["dummy.RE1@-14.2", "signal.RE4@+14.2"]),
+    ("resistors", "bottom", ["dummy.RE1@-14.6", "signal.RE4@+14.6"]),
     ("lanes", "R2", [""]),
-    ("resistors", "bottom", ["dummy.RE2@-14.2", "signal.RE3@+14.2"]),
+    ("resistors", "bottom", ["dummy.RE2@-14.6", "signal.RE3@+14.6"]),
     ("lanes", "R3", [""]),
-    ("resistors", "bottom", ["signal.RE2@-14.2", "dummy.RE3@+14.2"]),
+    ("resistors", "bottom", ["signal.RE2@-14.6", "dummy.RE3@+14.6"]),
     ("lanes", "V", ["vss", "vdda", "vcas"]),
 ]
 
@@ -133,10 +133,10 @@ OFFSETS = {
     "post.Qsinkin2.E": 3.825, "dummy.Qsink3.E": -4.15, "signal.Qsink3.E": 4.45, "post.Qtail2.E": 5.975,
     "signal.Qsink4.E": -4.45, "dummy.Qsink4.E": 3.25, "post.Qoutp1.E": 5.025, "post.Qoutp2.E": -4.325,
     # emitter resistors: pin 1 over the emitter of the unit, pin 2 clear of every unit
-    "signal.RE1.1": -9.25, "dummy.RE1.1": -2.55, "dummy.RE2.1": 4.15, "signal.RE2.1": 9.3,
-    "dummy.RE3.1": -9.3, "signal.RE3.1": -4.15, "signal.RE4.1": 2.55, "dummy.RE4.1": 9.25,
-    **{f"{half}.RE{n}.2": -5.9 for half in ("signal", "dummy") for n in (1, 2)},
-    **{f"{half}.RE{n}.2": 5.9 for half in ("signal", "dummy") for n in (3, 4)},
+    "signal.RE1.1": -8.85, "dummy.RE1.1": -2.15, "dummy.RE2.1": 4.55, "signal.RE2.1": 9.7,
+    "dummy.RE3.1": -9.7, "signal.RE3.1": -4.55, "signal.RE4.1": 2.15, "dummy.RE4.1": 8.85,
+    **{f"{half}.RE{n}.2": -5.5 for half in ("signal", "dummy") for n in (1, 2)},
+    **{f"{half}.RE{n}.2": 5.5 for half in ("signal", "dummy") for n in (3, 4)},
     "signal.RC.1": 0.3, "signal.RC.2": -0.3, "dummy.RC.1": -0.3, "dummy.RC.2": 0.3,
     "signal.RCF.1": 0.6, "signal.RCF.2": -0.6, "dummy.RCF.1": 0.6, "dummy.RCF.2": -0.6,
     "post.Rdegn.1": -0.3, "post.Rdegn.2": 0.3, "post.Rdegp.1": -0.3, "post.Rdegp.2": 0.3,
