@@ -213,6 +213,15 @@ The design keeps the rhigh degeneration of attempt 2. On the extracted core it g
 (fast_cold) to 141.0 ohm (slow_hot), a spread of 1.88 to 1, with 86.4, 104.2 and 122.7 ohm at fast, tt and
 slow. The rin rows of both configurations stay unmet and listed in ``signoff/pending`` as out of reach.
 
+**Whole receiver at the crossings.** ``make crossings`` on 2026-12-22 ran the top bench once at each
+crossing, on the extracted core without mismatch. Every crossing calibrated in 670 ns with a residual of
+1.00 to 1.24 mV and received the 127 bits of PRBS7 with no error. The eye was narrowest at cold_crossed
+(82.7 mV) and widest at hot_crossed (103.9 mV). Power reached 53.5 mW at fast_cold (2.625 V, -40 C),
+above the 50 mW that the specification sets at the typical corner only (40.3 mW there), because the
+TIA's input stages draw what the headroom across RC leaves, which is largest at high supply, and the
+other stages' currents go as VT over rsil, which is at its low corner there.
+No crossing failed.
+
 **Flatness.** Peaking and group-delay variation follow the input resistance: where Rin is low (fast and
 fast_cold) the ladder peaks. The stretch rows hold 1.5 dB and 20 ps, and the figures are in the README.
 
@@ -239,6 +248,16 @@ estimates) to 51.5 degrees. More CF (12.6 fF) gave 53.4 degrees but cut the band
 which raises the x pole, and the rhigh degeneration from 11 to 7.5 ohm, which holds A0 and so the input
 resistance where it was: 56.3 degrees at fast and 7.8 GHz at slow_hot. The degeneration cannot go lower
 in this drawing, because a wider rhigh no longer fits under its Q1 unit.
+
+**Unit transistors merged by the extraction.** Magic's extraction, as signoff runs it, merges unit
+transistors that share all three nets into one device: each half's four Q3 units and each side's four
+input and four gain units of the post-amplifier come out as one npn13G2 of Nx=4. The kit's mismatch model
+gives such a device one area draw, so the extracted top bench sees an untrimmed sigma of 17.1, 17.0 and
+17.7 mV at tt, slow and fast (30 samples), where the schematic with its units apart gives 9.9, 9.6 and
+10.4 mV. Q1 and the sinks keep their units, because each has its own emitter resistor. Silicon has four
+separate devices either way, so the schematic figure is the design figure, and the extracted one is an
+upper bound. The trim rows are met on the extracted core regardless (trim reach at least 23.3 mV, residual
+at most 1.96 mV). This stays listed in ``signoff/pending`` as a limit of the tool.
 
 **Planted CF fault on a drawn core.** The fault that drops CF from the TIA was a netlist patch. With the
 core simulated extracted, the netlist change alone left the drawn CF in place, and the layout script

@@ -23,52 +23,89 @@ logic is SystemVerilog cosimulated in ngspice.
 
 ## Results
 
-Every figure below is from the schematic (the drawn core, under Layout, is not in these benches yet) and comes from one run of
-`signoff run signoff/nukline.toml` on 2026-12-21, which ended SIGNOFF OPEN. The top rows run with five
-fixed-seed mismatch samples at each corner. Corners are tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C,
-worst-case resistors, capacitors and HBTs, vddd 1.08 V) and fast (ff, 2.625 V, 85 C, best case,
-vddd 1.32 V).
+The figures below come from one run of `signoff run` on each configuration in `signoff/`, on
+2026-12-22, in the same state as the CI run named under CPU budget. The ac, noise, loop, trim and top
+benches simulate the drawn core as Magic extracts it (capacitance only), with the bias block, the DAC,
+the comparator and the coil from their schematics; signoff's tables call such a mix "schematic", because
+not every block is drawn. The top rows run with 5 and with 30 fixed-seed mismatch samples at each corner.
+Corners are tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C, worst-case resistors, capacitors and HBTs, vddd
+1.08 V) and fast (ff, 2.625 V, 85 C, best case, vddd 1.32 V).
 
-| Figure | Limit | tt | slow | fast |
+| Figure, extracted core | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Differential transimpedance at 100 MHz (dBohm) | at least 60 | 64.14 | 62.37 | 64.79 |
-| -3 dB bandwidth with the ladder (GHz) | at least 7 (stretch 9) | 11.90 | 11.96 | 11.74 |
-| -3 dB bandwidth with the coil shorted (GHz) | reported | 9.10 | 8.06 | 10.44 |
-| TIA input resistance at 100 MHz (ohm) | at most 100 at slow, for the ladder | 87.1 | 92.6 | 80.1 |
-| Input-referred noise, 10 MHz to 10 GHz (uA rms) | at most 1.8 | 1.44 | 1.39 | 1.50 |
-| TIA loop phase margin, worst crossing, signal / dummy half (deg) | at least 50 | 59.1 / 80.1 | 64.1 / 83.2 | 55.7 / 77.6 |
-| Post-amplifier loop phase margin, differential (deg) | at least 50 | 96.6 | 105.9 | 91.8 |
+| Differential transimpedance at 100 MHz (dBohm) | at least 60 | 64.28 | 64.98 | 63.51 |
+| -3 dB bandwidth with the ladder (GHz) | at least 7 (stretch 9) | 10.32 | 9.97 | 10.69 |
+| -3 dB bandwidth with the coil shorted (GHz) | reported | 6.20 | 4.92 | 8.08 |
+| TIA input resistance at 100 MHz (ohm) | 85 to 115 (project row, open) | 104.2 | 122.7 | 86.4 |
+| Peaking over the 100 MHz value (dB) | stretch, at most 1.5 | 0.69 | 0.00 | 2.09 |
+| Group-delay variation, 100 MHz to 7 GHz (ps) | stretch, at most 20 | 20.3 | 10.6 | 31.8 |
+| Input-referred noise, 10 MHz to 10 GHz (uA rms) | at most 1.8 | 1.28 | 1.15 | 1.40 |
+| TIA loop phase margin, worst crossing, signal / dummy half (deg) | at least 50 | 63.1 / 87.1 | 73.6 / 92.3 | 56.3 / 82.1 |
+| Post-amplifier loop phase margin, differential (deg) | at least 50 | 98.6 | 94.4 | 101.3 |
 | Bias current after a 10 ns or 10 us supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
-| Untrimmed output offset over five samples (mV) | reported | -28.4 to 42.2 | -23.7 to 37.2 | -31.6 to 45.4 |
-| Residual offset after calibration, worst sample (mV) | at most 6 | 1.18 | 1.20 | 1.92 |
+| Untrimmed output offset over 30 samples (mV) | reported | -27.4 to 35.3 | -27.5 to 36.9 | -28.0 to 34.9 |
+| Trim reach, smallest over 30 samples (mV) | at least 10 (project row) | 30.6 | 23.3 | 36.0 |
+| Residual offset after calibration, worst of 30 samples (mV) | at most 6 | 1.73 | 1.89 | 1.96 |
+| Residual offset with 15 uA pushed in / drawn out (mV), clip output | at most 6, clip low | 0.30 / 1.91, 0 | 0.89 / 1.13, 0 | 1.02 / 1.37, 0 |
 | Calibration time after reset release (ns) | at most 1000 | 670 | 670 | 670 |
 | Bit errors on 127 bits of PRBS7, every sample | 0 | 0 | 0 | 0 |
-| Vertical eye, threshold at the mean, no mismatch (mV) | at least 30 at tt | 92.4 | | |
-| Vertical eye over the five samples (mV) | | 90.2 to 93.8 | 73.3 to 77.1 | 97.2 to 100.5 |
-| Power from both supplies while receiving (mW) | at most 50 at tt | 37.3 | | |
+| Vertical eye, threshold at the mean, no mismatch (mV) | at least 30 at tt | 94.8 | | |
+| Power from both supplies while receiving (mW) | at most 50 at tt | 40.3 | | |
+
+The untrimmed offset has a sigma of 9.9 mV at tt, 9.6 mV at slow and 10.4 mV at fast with every unit
+transistor drawing its own mismatch (`make offset-table`, schematic, 30 samples). The extracted core
+gives 17.1, 17.0 and 17.7 mV over the same sample numbers, because the extraction merges units that
+share all three nets into one device, which the kit's model gives a single draw (listed in
+`signoff/pending` as a limit of the tool). The trim rows are met on that pessimistic netlist too.
+
+The transimpedance follows rppd rather than rsil, because the post-amplifier's loads and feedback are
+rppd over rsil degeneration. The input resistance still follows RF over the process and temperature
+range, and it leaves the 85 to 115 ohm window at slow (the design-failure notes give the analysis and
+three attempts). Where it is low, at fast, the ladder peaks by 2.1 dB.
+
+At the five crossings (`signoff/crossings.toml`, the same run, extracted core):
+
+| Crossing | zt (dBohm) | bw (GHz) | Rin (ohm) | Noise (uA) | TIA margin (deg) | Post-amp margin (deg) | Trim reach, 10 samples (mV) |
+|---|---|---|---|---|---|---|---|
+| cold_crossed | 63.10 | 10.82 | 100.0 | 1.32 | 69.1 | 94.1 | 20.7 |
+| hot_crossed | 65.05 | 9.31 | 124.2 | 1.19 | 63.6 | 103.4 | 35.4 |
+| slow_hot | 64.45 | 7.83 | 141.0 | 1.25 | 68.1 | 108.7 | 28.5 |
+| fast_hot_low | 63.38 | 10.53 | 99.0 | 1.37 | 60.0 | 101.4 | 36.7 |
+| fast_cold | 64.00 | 11.01 | 74.8 | 1.24 | 66.1 | 89.1 | 30.9 |
+
+`make crossings` runs the whole receiver once at each crossing, outside CI (extracted core, no mismatch,
+2026-12-22):
+
+| Crossing | Residual offset (mV) | Calibration (ns) | Bit errors | Eye (mV) | Power (mW) |
+|---|---|---|---|---|---|
+| cold_crossed | 1.08 | 670 | 0 | 82.7 | 40.6 |
+| hot_crossed | 1.08 | 670 | 0 | 103.9 | 32.4 |
+| slow_hot | 1.00 | 670 | 0 | 96.1 | 31.5 |
+| fast_hot_low | 1.17 | 670 | 0 | 85.5 | 42.0 |
+| fast_cold | 1.24 | 670 | 0 | 91.1 | 53.5 |
 
 The model rows (bandwidth agreement and the model eye), the logic bench, the reset test and the
-OpenROAD flow are not built yet and are listed in `signoff/pending`, with the drawn core, the datasheet
-and two of the four planted faults. The design failures met so far, and two known misses outside the
-locked corners, are in `doc/design_failures.rst`. The review of the architecture is in `doc/design_review.rst`.
+OpenROAD flow are not built yet and are listed in `signoff/pending`, with the datasheet and two of the
+four planted faults. The design failures met so far are in the design-failure notes (`doc/`), and the
+reviews of the architecture and of the first cut in the design review (`doc/`).
 
 ## Headroom
 
-`make dc` on 2026-12-21 (schematic, code 32, photodiode dark) gives the TIA levels below. Vbe of Q1
-sits 31 mV below the architecture's starting estimate at tt and 68 mV below it at slow, and 20 mV above
-it at fast, so the slow corner keeps 0.44 V across RC instead of 0.28 V. The tightest junction is the post-amplifier's input transistor, whose
-collector sits 0.06 V above its base at slow.
+`make dc` on 2026-12-22 (schematic, code 32, photodiode dark) gives the TIA levels below. The slow
+corner keeps 0.45 V across RC. Every npn13G2 stays below 1.5 V of VCE, the highest being the follower
+Q3 at fast (1.28 V). The tightest junction is the post-amplifier's input transistor, whose collector
+sits 0.06 V above its base at slow (0.02 V at cold_crossed).
 
 | Level (V) | tt | slow | fast |
 |---|---|---|---|
-| Vbe of Q1 | 0.849 | 0.902 | 0.800 |
-| TIA input | 0.860 | 0.909 | 0.815 |
-| x | 1.857 | 1.934 | 1.785 |
-| vdda - x, across RC | 0.643 | 0.441 | 0.840 |
-| vcas | 1.500 | 1.616 | 1.392 |
-| VCE of Q1 / VCB of the cascode Q2 | 0.644 / 0.357 | 0.709 / 0.318 | 0.582 / 0.393 |
-| VCE of Q2 / of the follower Q3 | 1.203 / 1.216 | 1.217 / 1.141 | 1.188 / 1.297 |
-| Post-amplifier output common mode | 1.343 | 1.243 | 1.451 |
+| Vbe of Q1 | 0.860 | 0.912 | 0.812 |
+| TIA input | 0.881 | 0.933 | 0.831 |
+| x | 1.849 | 1.930 | 1.772 |
+| vdda - x, across RC | 0.651 | 0.445 | 0.853 |
+| vcas | 1.499 | 1.615 | 1.391 |
+| VCE of Q1 / VCB of the cascode Q2 | 0.623 / 0.350 | 0.685 / 0.315 | 0.567 / 0.380 |
+| VCE of Q2 / of the follower Q3 | 1.205 / 1.192 | 1.223 / 1.116 | 1.186 / 1.276 |
+| Post-amplifier output common mode | 1.339 | 1.183 | 1.489 |
 
 ## Sign-off
 
@@ -120,7 +157,7 @@ the others is absent.
 
 | Block | File | Ports | Current at tt |
 |---|---|---|---|
-| TIA half (signal and dummy) | circuits/tia.sp | vdda vss in fb out x vcas vbn | 4.2 mA each |
+| TIA half (signal and dummy) | circuits/tia.sp | vdda vss in fb out x vcas vbn | 4.7 mA each |
 | Cherry-Hooper post-amplifier | circuits/postamp.sp | vdda vss inp inn outp outn fbp fbn vbn | 6.0 mA |
 | Core: two TIA halves, 150 fF replica, post-amplifier | circuits/core.sp | vdda vss in ind outp outn fbsig outsig xsig fbdum outdum xdum fbp fbn vcas vbn | |
 | 6-bit offset DAC, +/-40 uA | circuits/dac.sp | vddd vss inp inn code5..code0 idac | 40 uA |
