@@ -150,8 +150,9 @@ those of `signoff/nukline.toml`.
 | `signoff sim signoff/nukline.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
 
 Tools: ngspice 45 with its Icarus bridge (d_cosim, `ivlng`), Icarus Verilog 13, Python 3 with NumPy,
-GNU make, and `signoff`. `.ci/run` installs make and NumPy where they are missing and stops if one of
-the others is absent.
+the KLayout Python module with the kit's PCell library (from `$PDK_ROOT`), KLayout, Magic and Netgen
+(which `signoff` runs for DRC, LVS and extraction), GNU make, and `signoff`. `.ci/run` installs make,
+NumPy and the KLayout module where they are missing and stops if one of the others is absent.
 
 ## Blocks
 
