@@ -183,13 +183,13 @@ the resistors' share to 8.5 mV. Widening the rppd loads to 6 um, the feedback re
 degeneration to 1 um brought that share back to 4.1 mV. Eight gain-pair units a side gave 16.9 mV but
 cut the bandwidth at tt from 11.7 to 9.4 GHz through the units' capacitance on the first stage's output,
 so four are used. Q1 was first split into eight units, which added 20 fF at the input and took two
-degrees of loop margin at fast without a clear gain in sigma, so it has four.
+degrees of loop margin at fast without lowering the sigma, so it has four.
 
 **Loop margin spent on units.** Four follower units and four post-amplifier input units a side put more
 capacitance on x, and the TIA loop's margin at its last crossing fell from 55.9 to 46.4 degrees at fast.
-It was won back by re-centring, not by removing units: CF went from 5 to 10 fF (the bandwidth at tt from
-11.7 to 10.3 GHz), Q1 went back from eight units to four, and the rhigh degeneration was set together
-with RC (see the next entry and "Loop margin after extraction" below). The input padding was re-centred
+It was won back by re-centring, not by removing units: CF went from 5 to 10 fF, which costs
+bandwidth (10.3 GHz at tt in the end, against 11.9 GHz in the first cut), Q1 went back from eight units
+to four, and the rhigh degeneration was set together with RC (see the next entry and "Loop margin after extraction" below). The input padding was re-centred
 each time, so that the input holds 150 fF with the loop open at AC.
 
 **Input resistance over the corners and crossings (open).** The TIA's input resistance goes as
@@ -239,7 +239,7 @@ post-amplifier pairs), each half's x runs along a row of about 49 um, and the ex
 brought it under 9 fF. Stripping one net's extracted wiring at fast showed where the loop margin goes:
 1.0 degree for x (9.2 fF), 0.7 for the cascode emitter (7.5 fF), 2.0 for the follower's emitter
 (10.6 fF), 1.6 for its collector (10.5 fF) and 3.8 for the TIA output (17.9 fF), about 0.1 degree per
-femtofarad on x rather than the half degree the plan assumed.
+femtofarad on x rather than the half degree that "Nukline architecture" (section Mismatch) assumed.
 
 **Loop margin after extraction.** On the extracted core, with the padding reduced by the 18 fF of
 extracted wiring on the input, the TIA loop's margin at fast fell from 62.0 (schematic without wire

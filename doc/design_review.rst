@@ -102,8 +102,9 @@ specification was eased.
        range of about +/-46 mV at slow. One slow sample's code-63 output stayed at +0.04 mV, so its search
        would end at a range end and clip.
      - Matched transistors built from repeated unit instances where a contribution table says they
-       pay, wider matched resistors, and the TIA margin won back by re-centring CF, RE and Q1. Sigma is
-       now about 10 to 12 mV at every corner.
+       pay, wider matched resistors, and the TIA margin won back by re-centring CF, RC, RE and Q1. Sigma
+       is now 9.6 to 10.4 mV at the three corners with the units apart (schematic), and the smallest
+       trim reach on the extracted core is 23.3 mV.
      - Rows trim_reach (30 samples at every corner, and 10 at every crossing) and offset_trimmed_30;
        ``make offset-table``.
    * - 8
@@ -128,7 +129,8 @@ specification was eased.
      - 2.3 dB of peaking at tt and 2.9 dB at fast near 6.5 GHz, 26 to 35 ps of group-delay variation up
        to 8 GHz, and about 25 % overshoot in the PRBS7 eye at tt.
      - CF raised to 10 fF while the margin was re-centred, and the input resistance raised at the fast
-       corners by the rhigh degeneration.
+       corners by the rhigh degeneration. Peaking is now 0.7 dB at tt and 2.1 dB at fast, and the group
+       delay varies by 20 and 32 ps there (extracted), so the stretch rows are still missed at fast.
      - Stretch rows peaking and gd_variation (ac bench, every corner and crossing).
    * - 11
      - The model could not split the chain at x once the core is drawn.
