@@ -27,8 +27,9 @@ top: cosim
 	cat build/signoff/nukline.sim.top/spec/table.md
 
 # Headroom table: Vbe and TIA levels at each corner
+# The bench probes nets inside the TIA halves, which keep their names only in the schematic.
 dc:
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --samples 0 || exit 1; done
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --samples 0 --schematic || exit 1; done
 
 # Untrimmed offset by device family and HBT group, and the trim reach, at one corner
 offset-table:

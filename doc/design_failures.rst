@@ -252,12 +252,12 @@ in this drawing, because a wider rhigh no longer fits under its Q1 unit.
 **Unit transistors merged by the extraction.** Magic's extraction, as signoff runs it, merges unit
 transistors that share all three nets into one device: each half's four Q3 units and each side's four
 input and four gain units of the post-amplifier come out as one npn13G2 of Nx=4. The kit's mismatch model
-gives such a device one area draw, so the extracted top bench sees an untrimmed sigma of 17.1, 17.0 and
-17.7 mV at tt, slow and fast (30 samples), where the schematic with its units apart gives 9.9, 9.6 and
+gives such a device one area draw, so the extracted top bench sees an untrimmed sigma of 16.6, 16.6 and
+17.2 mV at tt, slow and fast (30 samples), where the schematic with its units apart gives 9.9, 9.6 and
 10.4 mV. Q1 and the sinks keep their units, because each has its own emitter resistor. Silicon has four
 separate devices either way, so the schematic figure is the design figure, and the extracted one is an
-upper bound. The trim rows are met on the extracted core regardless (trim reach at least 23.3 mV, residual
-at most 1.96 mV). This stays listed in ``signoff/pending`` as a limit of the tool.
+upper bound. The trim rows are met on the extracted core regardless (trim reach at least 18.9 mV, residual
+at most 2.03 mV, in the CI run of 2026-12-22). This stays listed in ``signoff/pending`` as a limit of the tool.
 
 **Planted CF fault on a drawn core.** The fault that drops CF from the TIA was a netlist patch. With the
 core simulated extracted, the netlist change alone left the drawn CF in place, and the layout script

@@ -104,7 +104,7 @@ specification was eased.
      - Matched transistors built from repeated unit instances where a contribution table says they
        pay, wider matched resistors, and the TIA margin won back by re-centring CF, RC, RE and Q1. Sigma
        is now 9.6 to 10.4 mV at the three corners with the units apart (schematic), and the smallest
-       trim reach on the extracted core is 23.3 mV.
+       trim reach on the extracted core is 18.9 mV.
      - Rows trim_reach (30 samples at every corner, and 10 at every crossing) and offset_trimmed_30;
        ``make offset-table``.
    * - 8

@@ -23,13 +23,13 @@ logic is SystemVerilog cosimulated in ngspice.
 
 ## Results
 
-The figures below come from one run of `signoff run` on each configuration in `signoff/`, on
-2026-12-22, in the same state as the CI run named under CPU budget. The ac, noise, loop, trim and top
-benches simulate the drawn core as Magic extracts it (capacitance only), with the bias block, the DAC,
-the comparator and the coil from their schematics; signoff's tables call such a mix "schematic", because
-not every block is drawn. The top rows run with 5 and with 30 fixed-seed mismatch samples at each corner.
-Corners are tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C, worst-case resistors, capacitors and HBTs, vddd
-1.08 V) and fast (ff, 2.625 V, 85 C, best case, vddd 1.32 V).
+The figures below come from the CI run of 2026-12-22 (see CPU budget), which ran `signoff run` on each
+configuration in `signoff/`. The ac, noise, loop, trim and top benches simulate the drawn core as Magic
+extracts it (capacitance only), with the bias block, the DAC, the comparator and the coil from their
+schematics; signoff's tables call such a mix "schematic", because not every block is drawn. The top rows
+run with 5 and with 30 fixed-seed mismatch samples at each corner. Corners are tt (2.5 V, 27 C), slow
+(ss, 2.375 V, -40 C, worst-case resistors, capacitors and HBTs, vddd 1.08 V) and fast (ff, 2.625 V,
+85 C, best case, vddd 1.32 V).
 
 | Figure, extracted core | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -43,9 +43,9 @@ Corners are tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C, worst-case resistors, ca
 | TIA loop phase margin, worst crossing, signal / dummy half (deg) | at least 50 | 63.1 / 87.1 | 73.6 / 92.3 | 56.3 / 82.1 |
 | Post-amplifier loop phase margin, differential (deg) | at least 50 | 98.6 | 94.4 | 101.3 |
 | Bias current after a 10 ns or 10 us supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
-| Untrimmed output offset over 30 samples (mV) | reported | -27.4 to 35.3 | -27.5 to 36.9 | -28.0 to 34.9 |
-| Trim reach, smallest over 30 samples (mV) | at least 10 (project row) | 30.6 | 23.3 | 36.0 |
-| Residual offset after calibration, worst of 30 samples (mV) | at most 6 | 1.73 | 1.89 | 1.96 |
+| Untrimmed output offset over 30 samples (mV) | reported | -26.3 to 39.3 | -26.3 to 41.3 | -27.0 to 38.7 |
+| Trim reach, smallest over 30 samples (mV) | at least 10 (project row) | 26.5 | 18.9 | 32.2 |
+| Residual offset after calibration, worst of 30 samples (mV) | at most 6 | 1.91 | 1.61 | 2.03 |
 | Residual offset with 15 uA pushed in / drawn out (mV), clip output | at most 6, clip low | 0.30 / 1.91, 0 | 0.89 / 1.13, 0 | 1.02 / 1.37, 0 |
 | Calibration time after reset release (ns) | at most 1000 | 670 | 670 | 670 |
 | Bit errors on 127 bits of PRBS7, every sample | 0 | 0 | 0 | 0 |
@@ -54,7 +54,7 @@ Corners are tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C, worst-case resistors, ca
 
 The untrimmed offset has a sigma of 9.9 mV at tt, 9.6 mV at slow and 10.4 mV at fast with every unit
 transistor drawing its own mismatch (`make offset-table`, schematic, 30 samples). The extracted core
-gives 17.1, 17.0 and 17.7 mV over the same sample numbers, because the extraction merges units that
+gives 16.6, 16.6 and 17.2 mV over its 30 samples, because the extraction merges units that
 share all three nets into one device, which the kit's model gives a single draw (listed in
 `signoff/pending` as a limit of the tool). The trim rows are met on that pessimistic netlist too.
 
@@ -63,15 +63,15 @@ rppd over rsil degeneration. The input resistance still follows RF over the proc
 range, and it leaves the 85 to 115 ohm window at slow (the design-failure notes give the analysis and
 three attempts). Where it is low, at fast, the ladder peaks by 2.1 dB.
 
-At the five crossings (`signoff/crossings.toml`, the same run, extracted core):
+At the five crossings (`signoff/crossings.toml`, the same CI run, extracted core):
 
 | Crossing | zt (dBohm) | bw (GHz) | Rin (ohm) | Noise (uA) | TIA margin (deg) | Post-amp margin (deg) | Trim reach, 10 samples (mV) |
 |---|---|---|---|---|---|---|---|
-| cold_crossed | 63.10 | 10.82 | 100.0 | 1.32 | 69.1 | 94.1 | 20.7 |
-| hot_crossed | 65.05 | 9.31 | 124.2 | 1.19 | 63.6 | 103.4 | 35.4 |
-| slow_hot | 64.45 | 7.83 | 141.0 | 1.25 | 68.1 | 108.7 | 28.5 |
-| fast_hot_low | 63.38 | 10.53 | 99.0 | 1.37 | 60.0 | 101.4 | 36.7 |
-| fast_cold | 64.00 | 11.01 | 74.8 | 1.24 | 66.1 | 89.1 | 30.9 |
+| cold_crossed | 63.10 | 10.82 | 100.0 | 1.32 | 69.1 | 94.1 | 16.3 |
+| hot_crossed | 65.05 | 9.31 | 124.2 | 1.19 | 63.6 | 103.4 | 31.7 |
+| slow_hot | 64.45 | 7.83 | 141.0 | 1.25 | 68.1 | 108.7 | 25.0 |
+| fast_hot_low | 63.38 | 10.53 | 99.0 | 1.37 | 60.0 | 101.4 | 32.9 |
+| fast_cold | 64.00 | 11.01 | 74.8 | 1.24 | 66.1 | 89.1 | 26.0 |
 
 `make crossings` runs the whole receiver once at each crossing, outside CI (extracted core, no mismatch,
 2026-12-22):
@@ -122,7 +122,8 @@ clip output with 15 uA pushed into or drawn from the input. Peaking and group-de
 rows. A sample number gives the same mismatch draw in every deck, so the trim and top benches see the
 same 30 circuits.
 
-`signoff/crossings.toml` runs the short benches at five crossings of the specification's ranges, with the
+`signoff/core.toml` signs off the drawn core alone (DRC, LVS, extraction, the core_ac row and a planted
+layout fault, see Layout). `signoff/crossings.toml` runs the short benches at five crossings of the specification's ranges, with the
 specification's limits and the trim reach on 10 samples. Its benches and cells must stay the same as
 those of `signoff/nukline.toml`.
 
@@ -202,7 +203,7 @@ image of the other's. From the bottom up:
 
 | Band | Devices | Arrangement |
 |---|---|---|
-| Emitter resistors | RE units, rhigh 19 x 0.5 um | four rows of two, row k holding the resistors of the units in places k and 7 - k, each under its own unit |
+| Emitter resistors | RE units, rhigh 28 x 0.5 um | four rows of two, row k holding the resistors of the units in places k and 7 - k, each under its own unit |
 | Input transistors | Q1 units | s d d s d s s d |
 | Followers | Q3 units, with the cascode Q2 of each half at the row's ends | s d d s d s s d |
 | Post-amplifier input pair | Qinn, Qinp units | n p p n, gap for RC, p n n p |
@@ -223,16 +224,16 @@ the input, whose padding absorbs it.
 drives the extracted core from the photodiode model and the coil, with its loops closed, the real bias
 block, 20 uA sinks in place of the DAC at code 32, and 50 fF on each output. It also plants a layout
 fault (`tests/faults/follower_base_on_neighbour.patch`), a base stub of a dummy follower unit that lands
-on the signal unit beside it. The core is 167.1 x 166.2 um, and `make core` on 2026-12-22 gave SIGNOFF
-PASS with these results:
+on the signal unit beside it. The core is 167.1 x 166.2 um, and `signoff run signoff/core.toml` in the
+CI run of 2026-12-22 (see CPU budget) gave SIGNOFF PASS with these results:
 
 | Check or row | tt | slow | fast |
 |---|---|---|---|
 | DRC (kit deck), LVS (97 devices, 16 ports) | clean, match | | |
-| Differential transimpedance at 100 MHz, extracted (dBohm, at least 60) | 64.39 | 65.09 | 63.61 |
+| Differential transimpedance at 100 MHz, extracted (dBohm, at least 60) | 64.36 | 65.06 | 63.58 |
 | Planted layout fault | caught by LVS (xsig and xdum shorted) | | |
 
-The extracted wiring is 710 fF in total. On the nodes that set the bandwidth and the loop margins it
+The extracted wiring is 724 fF in total. On the nodes that set the bandwidth and the loop margins it
 is as follows. The figures count the kit cells' own terminal metal and the coupling inside a cell. On x
 the cells alone give about 3.6 fF (1.15 fF on the cascode's collector, 0.28 fF on each of the eight unit
 bases and 0.2 fF on RC's pin), and on col about 3.2 fF, so the wires we draw add about 5.5 fF on x and
@@ -242,8 +243,8 @@ bases and 0.2 fF on RC's pin), and on col about 3.2 fF, so the wires we draw add
 |---|---|---|
 | xsig, xdum (collector nodes) | 9.1, 9.2 | 4.5 to vss, 1.1 to each other, 0.9 to 1.3 to the emitters of Q3 and of the post-amplifier's inputs |
 | col of the signal and dummy half (cascode emitter) | 7.4, 7.9 | 3.8 and 4.3 to vss, 0.9 to each other |
-| in | 17.9 | 9.5 to vss, 2.2 to ind |
-| ind | 23.7 | 13.6 to vss (the replica's bottom plate), 2.2 to in |
+| in | 17.5 | 9.3 to vss, 2.2 to ind |
+| ind | 23.5 | 13.3 to vss (the replica's bottom plate), 2.2 to in |
 | fbsig, fbdum | 5.2, 5.0 | 3.7 and 3.5 to vss, 1.0 to each other |
 | outsig, outdum | 16.5, 16.2 | 6.8 and 6.7 to vss, 2.5 to the post-amplifier's tails, 2.3 to each other |
 | Follower emitters, signal and dummy (emitf) | 12.8, 16.2 | 5.1 to each other, 2.9 to vss |
@@ -254,8 +255,9 @@ bases and 0.2 fF on RC's pin), and on col about 3.2 fF, so the wires we draw add
 
 ## CPU budget
 
-Measured with GNU time around `signoff sim` on 2026-12-21, one corner at a time: a top run takes 59
-CPU-seconds at tt (the slow samples took about 65 each), within the 3 CPU-minutes allowed. The other
-benches take 3 to 6 CPU-seconds (ac, noise), 8 to 9 (loop, with its post) and 9 to 12 a ramp (startup),
-within the 1 CPU-minute allowed. The whole of `.ci/run` on a clean clone took 2.2 to 3.4 minutes of wall
-time and 18 to 19 CPU-minutes on 8 cores in its runs of 2026-12-21, and gave the figures above unchanged.
+The whole of `.ci/run` on a clean clone, with an empty HOME, took 1267 s (21.1 minutes) of wall time and
+152 CPU-minutes on 8 cores on 2026-12-22, and ended SIGNOFF PASS for the core, and SIGNOFF OPEN for the
+front end and the crossings with only the items of `signoff/pending` open. Most of it is the top bench:
+about 100 runs of 60 to 80 CPU-seconds each on the extracted core (30 samples and the bench-current
+runs at three corners), within the 3 CPU-minutes allowed for one run. The other benches take 3 to 12
+CPU-seconds a run, the trim bench about 2, and the core's DRC, LVS and extraction about 10 seconds.
