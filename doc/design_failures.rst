@@ -118,7 +118,8 @@ Corners, crossings and mismatch
 
 These entries come from the work that closed the corners, the crossings and the mismatch, first on
 the schematic and then on the drawn core. Figures are from the kit's corner models through
-``signoff sim`` or ``make offset-table`` on 2026-12-21, on the schematic unless they say extracted.
+``signoff sim`` or ``make offset-table`` on 2026-12-21 and 2026-12-22, on the schematic unless they say
+extracted.
 
 **Transimpedance at the crossings.** RF and the post-amplifier gain both followed rsil, whose
 temperature coefficient is +3100 ppm/K, so the differential transimpedance fell to 58.97 dBohm at
