@@ -2,10 +2,13 @@ Nukline core_ac: transimpedance of the core alone
 .include ../circuits/core.sp
 .include ../circuits/bias.sp
 .include ../circuits/coil.sp
+.include ../circuits/dac.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include photodiode.sp
 
-* Supply
+* Supplies
 Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
 
 * Photodiode and coil
 Vdrive drive 0 dc 0 ac 1
@@ -15,13 +18,15 @@ Xcoil anode in coil
 * Core with its loops closed
 Xcore vdda 0 in ind outp outn outsig outsig xsig outdum outdum xdum outp outn vcas vbn core
 
-* Bias block, its DAC reference loaded as the DAC's input would load it
+* Bias block and the offset DAC at code 32, which sink the inputs' DC current
 Xbias vdda 0 vbn vcas idac bias
-Ridac idac 0 20k
-
-* The DAC's current at code 32, about 20 uA from each input
-Isinksig in 0 20u
-Isinkdum ind 0 20u
+Xdac vddd 0 in ind code5 code4 code3 code2 code1 code0 idac dac
+Rcode5 vddd code5 100
+Rcode4 code4 0 100
+Rcode3 code3 0 100
+Rcode2 code2 0 100
+Rcode1 code1 0 100
+Rcode0 code0 0 100
 
 * Limiting amplifier load
 Cloadp outp 0 50f

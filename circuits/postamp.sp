@@ -19,7 +19,7 @@ XQsinkin1 tailin vbn sinkin1 vss npn13G2 Nx=6 $ 0.6 mA
 XRsinkin1 sinkin1 vss vss rsil w=1u l=47.28u $ 333 ohm
 XQsinkin2 tailin vbn sinkin2 vss npn13G2 Nx=6 $ 0.6 mA
 XRsinkin2 sinkin2 vss vss rsil w=1u l=47.28u $ 333 ohm
-XRloada vdda ina vss rppd w=6u l=6.69u $ 300 ohm, holds ina above x at slow
+XRloada vdda ina vss rppd w=6u l=6.69u $ 300 ohm, holds ina above x at cold, 6 um wide for matching
 XRloadb vdda inb vss rppd w=6u l=6.69u $ 300 ohm
 
 * Feedback
@@ -28,7 +28,7 @@ XRfba fbp ina vss rppd w=4u l=16.76u $ 1.1 kohm, wide for matching
 XRfbb fbn inb vss rppd w=4u l=16.76u $ 1.1 kohm
 
 * Gain stage
-XQgainp1 colp ina tail vss npn13G2 Nx=1 $ four units a side, 0.2 mA each
+XQgainp1 colp ina tail vss npn13G2 Nx=1 $ four units a side, 0.2 mA each; eight cost 2 GHz of bandwidth
 XQgainp2 colp ina tail vss npn13G2 Nx=1
 XQgainp3 colp ina tail vss npn13G2 Nx=1
 XQgainp4 colp ina tail vss npn13G2 Nx=1
@@ -40,7 +40,7 @@ XQtail1 tail vbn tailr1 vss npn13G2 Nx=8 $ 0.8 mA
 XRtail1 tailr1 vss vss rsil w=1u l=35.13u $ 250 ohm
 XQtail2 tail vbn tailr2 vss npn13G2 Nx=8 $ 0.8 mA
 XRtail2 tailr2 vss vss rsil w=1u l=35.13u $ 250 ohm
-XRloadp vdda colp vss rppd w=6u l=9.02u $ 400 ohm, output common mode near 1.35 V at tt
+XRloadp vdda colp vss rppd w=6u l=9.02u $ 400 ohm, output common mode near 1.35 V at tt, 6 um for matching
 XRloadn vdda coln vss rppd w=6u l=9.02u $ 400 ohm
 
 * Output followers, 1.6 mA a side

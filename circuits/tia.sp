@@ -4,7 +4,7 @@
 * Input stage and cascode
 * RE is rhigh because its negative TC makes the open-loop gain rise with temperature, as RF does,
 * which holds the input resistance closer to the ladder's 100 ohm.
-XQin1 col in emit1 vss npn13G2 Nx=1 $ four units, 0.65 mA each at tt
+XQin1 col in emit1 vss npn13G2 Nx=1 $ four units, 0.65 mA each at tt; eight added 20 fF at the input for no offset gain
 XQin2 col in emit2 vss npn13G2 Nx=1
 XQin3 col in emit3 vss npn13G2 Nx=1
 XQin4 col in emit4 vss npn13G2 Nx=1
@@ -17,7 +17,7 @@ XRC vdda x vss rsil w=1u l=33.4u $ 240 ohm, 2.6 mA at tt from what the headroom 
 
 * Follower and level shift
 * RCF drops about 0.3 V so that the follower stays below 1.5 V VCE at fast.
-XQfol1 colf x emitf vss npn13G2 Nx=1 $ four units
+XQfol1 colf x emitf vss npn13G2 Nx=1 $ four units, the largest offset share on x after the gain pair
 XQfol2 colf x emitf vss npn13G2 Nx=1
 XQfol3 colf x emitf vss npn13G2 Nx=1
 XQfol4 colf x emitf vss npn13G2 Nx=1
@@ -25,7 +25,7 @@ XRCF vdda colf vss rsil w=2u l=41.8u $ 150 ohm
 XRLS emitf out vss rsil w=2u l=13u $ 50 ohm, 0.1 V of level shift at 2 mA
 
 * Level-shift sink, 2 mA from vbn
-XQsink1 out vbn sink1 vss npn13G2 Nx=5 $ 0.5 mA
+XQsink1 out vbn sink1 vss npn13G2 Nx=5 $ 0.5 mA, four units so that the level shift matches between halves
 XRsink1 sink1 vss vss rsil w=1u l=56.7u $ 400 ohm
 XQsink2 out vbn sink2 vss npn13G2 Nx=5
 XRsink2 sink2 vss vss rsil w=1u l=56.7u

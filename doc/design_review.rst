@@ -83,7 +83,8 @@ changed (a temperature-tracking post-amplifier, unit transistors, the trim reach
 drawn core), and the changed architecture was read again by reviewers who had only the specification
 and the architecture, once by small calculations and once by reading alone. Findings 7 to 10 come from
 the measurements, 11 to 15 from the first reading and 16 to 18 from the second. No limit of the
-specification was eased.
+specification was eased. The failing cases quote the first cut on the schematic; figures in the fix
+column are from the CI run of 2026-12-22 on the extracted core unless they say schematic.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +146,7 @@ specification was eased.
      - About half a degree per femtofarad on x or at the cascode's emitter. Splitting Q1, Q3, the gain
        pair and the sinks cost 5 degrees at fast in the first cut.
      - Units go where the contribution table says they pay, and the margin is won back by CF, RE and
-       Q1's density. The drawn core keeps x and the cascode emitter short.
+       Q1's density. The extracted core keeps 56.3 degrees at fast, with 9.1 fF of wiring on each x.
      - Row pm_tia at every corner and crossing, on the extracted core.
    * - 13
      - The offset and DAC figures ignored the gain tracking.

@@ -222,7 +222,7 @@ the input, whose padding absorbs it.
 
 `signoff/core.toml` checks the drawn core alone, with `benches/core_ac.sp` as its one row. That bench
 drives the extracted core from the photodiode model and the coil, with its loops closed, the real bias
-block, 20 uA sinks in place of the DAC at code 32, and 50 fF on each output. It also plants a layout
+block and offset DAC at code 32, and 50 fF on each output. It also plants a layout
 fault (`tests/faults/follower_base_on_neighbour.patch`), a base stub of a dummy follower unit that lands
 on the signal unit beside it. The core is 167.1 x 166.2 um, and `signoff run signoff/core.toml` in the
 CI run of 2026-12-22 (see CPU budget) gave SIGNOFF PASS with these results:
@@ -230,7 +230,7 @@ CI run of 2026-12-22 (see CPU budget) gave SIGNOFF PASS with these results:
 | Check or row | tt | slow | fast |
 |---|---|---|---|
 | DRC (kit deck), LVS (97 devices, 16 ports) | clean, match | | |
-| Differential transimpedance at 100 MHz, extracted (dBohm, at least 60) | 64.36 | 65.06 | 63.58 |
+| Differential transimpedance at 100 MHz, extracted (dBohm, at least 60) | 64.28 | 64.98 | 63.51 |
 | Planted layout fault | caught by LVS (xsig and xdum shorted) | | |
 
 The extracted wiring is 724 fF in total. On the nodes that set the bandwidth and the loop margins it
