@@ -255,8 +255,8 @@ bases and 0.2 fF on RC's pin), and on col about 3.2 fF, so the wires we draw add
 
 ## CPU budget
 
-The whole of `.ci/run` on a clean clone, with an empty HOME, took 1267 s (21.1 minutes) of wall time and
-152 CPU-minutes on 8 cores on 2026-12-22, and ended SIGNOFF PASS for the core, and SIGNOFF OPEN for the
+The whole of `.ci/run` on a clean clone, with an empty HOME, took 1238 s (20.6 minutes) of wall time and
+146 CPU-minutes of user time on 8 cores on 2026-12-22, and ended SIGNOFF PASS for the core, and SIGNOFF OPEN for the
 front end and the crossings with only the items of `signoff/pending` open. Most of it is the top bench:
 about 100 runs of 60 to 80 CPU-seconds each on the extracted core (30 samples and the bench-current
 runs at three corners), within the 3 CPU-minutes allowed for one run. The other benches take 3 to 12
