@@ -10,7 +10,7 @@ CORNER ?= tt
 SAMPLES ?= 30
 PARTS ?= all,families,groups
 
-.PHONY: all top cosim dc layout plot core trim crossings offset-table unit test clean
+.PHONY: all top cosim logic dc layout plot core trim crossings offset-table unit test clean
 
 all: top
 
@@ -20,6 +20,10 @@ cosim: build/cosim/cal_logic.vvp
 build/cosim/cal_logic.vvp: rtl/cal_logic.sv rtl/cal_logic_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s cal_logic_cosim -o $@ rtl/cal_logic_cosim.sv rtl/cal_logic.sv
+
+# Calibration logic bench and reset test under Icarus
+logic:
+	sh tests/logic/run.sh build/logic
 
 # Whole receiver at tt, with its table of results
 top: cosim
