@@ -84,9 +84,8 @@ At the five crossings (`signoff/crossings.toml`, the same CI run, extracted core
 | fast_hot_low | 1.17 | 670 | 0 | 85.5 | 42.0 |
 | fast_cold | 1.24 | 670 | 0 | 91.1 | 53.5 |
 
-The model rows (bandwidth agreement and the model eye), the logic bench, the reset test and the
-OpenROAD flow are not built yet and are listed in `signoff/pending`, with the datasheet and two of the
-four planted faults. The design failures met so far are in the design-failure notes (`doc/`), and the
+The model rows (bandwidth agreement and the model eye) and the OpenROAD flow are not built yet and are
+listed in `signoff/pending`, with the datasheet and one of the four planted faults. The design failures met so far are in the design-failure notes (`doc/`), and the
 reviews of the architecture and of the first cut in the design review (`doc/`).
 
 ## Headroom
@@ -145,6 +144,7 @@ those of `signoff/nukline.toml`.
 | `make offset-table CORNER=tt SAMPLES=30` | the untrimmed offset's sigma by device family and by HBT group, and the trim reach of each sample (`PARTS=all` for every mismatch alone) |
 | `make trim CORNER=slow SAMPLES=30` | the trim bench (offset at code 32, reach at codes 0 and 63) at one corner |
 | `make crossings` | the top bench once at each of the five crossings, outside CI |
+| `make logic` | the calibration logic's testbench and reset test under Icarus, in build/logic |
 | `make layout` | draws the core into build/layout/core.gds |
 | `make plot` | the picture of the core in doc/core_layout.png |
 | `make core` | the core's own sign-off: DRC, LVS, extraction, its transimpedance row and its layout fault |
@@ -174,6 +174,72 @@ loop bench. Kit standard cells on vddd buffer every logic signal between the log
 blocks. The benches are in `benches/`, with the photodiode model (150 fF, 10 ohm, 10 nA dark current)
 and the generated PRBS7 drive. `measure/` holds the eye, bit-error and phase-margin measurements that
 the benches run after ngspice, and `tests/` their unit tests.
+
+## Calibration logic
+
+`rtl/cal_logic.sv` nulls the output offset once after reset. Behind a two-flop synchroniser it runs a
+six-bit successive-approximation search with the comparator inputs straight (search A) and a second one
+with them swapped and the decision inverted (search B), then loads (A + B + 1)/2 rounded down, so that
+the comparator's own offset cancels. Done rises on the 17th rising clock edge after reset release, and
+clip is raised when either search ended at code 0 or 63. A decision that the logic reads as x or z
+fails the calibration: the code returns to 32, swap and cmp_en drop and done stays low.
+
+The testbench (`tests/logic/cal_logic_tb.sv`) runs the RTL as it stands against a behavioural front
+end (`tests/logic/front_end.sv`). At code k the output is the offset less (2k - 63)/2 DAC steps, and
+each bit carries its own weight, so a case can give the DAC some nonlinearity. The comparator sees the
+output straight or swapped and adds its own offset behind the swap gates. The timing follows the
+architecture at 25 MHz. The code and swap settle 12 ns after the rising edge that sets them, the
+comparator fires on the falling edge while cmp_en is high, and its latch changes 3 ns later and holds
+until the next firing. Until its first firing the latch reads x.
+
+Each case resets the logic and releases reset 1 ns after a rising edge, which makes the calibration
+as long as it can be. The bench then checks the code, clip and done, that done rose by the 17th rising
+edge and within 680 ns, that swap and cmp_en are low with done, and that none of them moves in the five
+cycles after. It prints a line for every failed check and `failures = N` at the end.
+
+The known cases are in `tests/cases/cal_logic_cases.txt`, each with its answer worked out above it
+from the ideal search. The bench also runs its own reference search (the plain bit-by-bit form, on the
+model's static transfer) and counts a failure where that disagrees with a worked answer. Twelve seeded
+random cases follow, with offsets up to 75 mV, comparator offsets up to 10 mV, steps of 1.9 to 2.1 mV
+and every bit weight off by up to 0.5 %, and these are checked against the reference alone.
+
+| Case | Offset (mV) | Comparator (mV) | What it shows | Code | Clip | Done |
+|---|---|---|---|---|---|---|
+| zero_offset | 0 | 0 | mid-scale, the search truncates | 31 | 0 | 1 |
+| zero_offset_comparator | 0 | -4 | the comparator's offset alone cancels | 31 | 0 | 1 |
+| positive_end, negative_end | 75, -75 | 1 | past either end of the range | 63, 0 | 1 | 1 |
+| near_positive_end, near_negative_end | 59, -59 | 1, -1 | just inside the range, no clip | 61, 2 | 0 | 1 |
+| one_search_clips | 58 | 8 | search A alone reaches code 63 | 60 | 1 | 1 |
+| above_step, below_step | 19.1, 18.9 | 0 | either side of the step from 40 to 41 | 41, 40 | 0 | 1 |
+| above_step_comparator, below_step_comparator | 19.1, 18.9 | 2 | the same step with one step of comparator offset | 41, 40 | 0 | 1 |
+| above_negative_step, below_negative_step | -20.9, -21.1 | 0 | either side of the step from 20 to 21 | 21, 20 | 0 | 1 |
+| comparator_larger | 3.4 | 9 | comparator offset larger than the output's | 33 | 0 | 1 |
+| comparator_larger_negative | -2.6 | -7 | the same, negative | 30 | 0 | 1 |
+| light_msb | -0.8 | 0 | MSB 1 % light, 0.68 step at mid-scale (31 with an ideal DAC) | 30 | 0 | 1 |
+| heavy_msb | 1.2 | 0 | MSB 1 % heavy, 1.32 steps at mid-scale (32 with an ideal DAC) | 31 | 0 | 1 |
+| unknown_settle_firing | 10.3 | 0.9 | x from the settle firing, which is never read | 37 | 0 | 1 |
+| unknown_first_decision | 10.3 | 0.9 | x on the first decision of search A | 32 | 0 | 0 |
+| unknown_in_search_b | 10.3 | 0.9 | x on the third decision of search B | 32 | 0 | 0 |
+| undriven_last_decision | 10.3 | 0.9 | z on the last decision of search B | 32 | 0 | 0 |
+
+The reset test (`tests/logic/cal_logic_reset_tb.sv`) holds reset from time 0 with the clock running
+and the comparator's decision unknown, releases it for a whole calibration, resets briefly, and then
+resets once more in the middle of search A. From the first rising edge on, every output bit (code,
+swap, cmp_en, done, clip) is watched on every change and every falling edge. A bit that reads x or z
+counts once in reset and once after release, and the test prints `unknown_outputs = N`.
+
+`make logic` runs both through `tests/logic/run.sh`, and the command bench `logic` in
+`signoff/nukline.toml` runs the same script in its own folder. The script exits non-zero when a
+compile or a run fails or a figure is not printed exactly once. The rows logic_bench and logic_reset
+are judged at tt alone, because the logic does not depend on the transistor corner. On 2026-12-22,
+`signoff sim signoff/nukline.toml logic --corner tt --samples 0` (RTL under Icarus 13) gave
+failures = 0 and unknown_outputs = 0, with done on the 17th edge, 679 ns after reset release, in every
+case that completes. The bench also runs under Icarus 12.
+
+The planted logic fault (`tests/faults/search_b_not_inverted.patch`) drops the inversion of search
+B's decision, so search B runs to one end of the range. A `signoff run --only faults` on a
+configuration holding only the logic bench and this fault found it caught by logic_bench, with 56
+failed checks.
 
 ## Layout
 
