@@ -130,8 +130,9 @@ module cal_logic_tb;
     if (done === 1'b1) begin
       check(case_name, code === 6'(expected_code), $sformatf("code %0d, expected %0d", code, expected_code));
       check(case_name, clip === expected_clip, $sformatf("clip %b, expected %b", clip, expected_clip));
-      check(case_name, done_edge <= CAL_CYCLES,
-            $sformatf("done on rising edge %0d after reset release, expected at most %0d", done_edge, CAL_CYCLES));
+      // Exactly 17 edges, so that a synchroniser one flop short is caught
+      check(case_name, done_edge == CAL_CYCLES,
+            $sformatf("done on rising edge %0d after reset release, expected %0d", done_edge, CAL_CYCLES));
       check(case_name, done_ns - release_ns <= CAL_TIME_NS,
             $sformatf("done %.1f ns after reset release, expected at most %.1f", done_ns - release_ns,
                       CAL_TIME_NS));
