@@ -193,7 +193,7 @@ comparator fires on the falling edge while cmp_en is high, and its latch changes
 until the next firing. Until its first firing the latch reads x.
 
 Each case resets the logic and releases reset 1 ns after a rising edge, which makes the calibration
-as long as it can be. The bench then checks the code, clip and done, that done rose by the 17th rising
+as long as it can be. The bench then checks the code, clip and done, that done rose on exactly the 17th rising
 edge and within 680 ns, that swap and cmp_en are low with done, and that none of them moves in the five
 cycles after. It prints a line for every failed check and `failures = N` at the end.
 
