@@ -10,7 +10,7 @@ CORNER ?= tt
 SAMPLES ?= 30
 PARTS ?= all,families,groups
 
-.PHONY: all top cosim dc layout plot core trim crossings offset-table unit test clean
+.PHONY: all top cosim dc layout plot core trim crossings offset-table flow unit test clean
 
 all: top
 
@@ -67,6 +67,10 @@ doc/core_layout.png: layout/plot.py build/layout/core.gds
 
 core: layout
 	$(SIGNOFF) run signoff/core.toml
+
+# Calibration logic through the stock OpenROAD flow into build/flow, with its slack and routing figures
+flow:
+	flow/run.sh build/flow
 
 # Generated PRBS7 drive
 benches/prbs7.inc: measure/prbs.py
