@@ -12,7 +12,7 @@ if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
   exit 1
 fi
 
-# At most 4 cores, because the machine is shared
+# At most 4 cores unless FLOW_CORES says otherwise, because CI runs the flow beside the ngspice benches
 cores=$(nproc)
 limit=${FLOW_CORES:-4}
 if [ "$cores" -gt "$limit" ]; then

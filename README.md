@@ -84,9 +84,9 @@ At the five crossings (`signoff/crossings.toml`, the same CI run, extracted core
 | fast_hot_low | 1.17 | 670 | 0 | 85.5 | 42.0 |
 | fast_cold | 1.24 | 670 | 0 | 91.1 | 53.5 |
 
-The model rows (bandwidth agreement and the model eye), the logic bench, the reset test and the
-OpenROAD flow are not built yet and are listed in `signoff/pending`, with the datasheet and two of the
-four planted faults. The design failures met so far are in the design-failure notes (`doc/`), and the
+The model rows (bandwidth agreement and the model eye), the logic bench and the reset test are not
+built yet and are listed in `signoff/pending`, with the datasheet and two of the four planted faults.
+The calibration logic's OpenROAD flow meets its five rows (see Logic flow). The design failures met so far are in the design-failure notes (`doc/`), and the
 reviews of the architecture and of the first cut in the design review (`doc/`).
 
 ## Headroom
@@ -148,11 +148,13 @@ those of `signoff/nukline.toml`.
 | `make layout` | draws the core into build/layout/core.gds |
 | `make plot` | the picture of the core in doc/core_layout.png |
 | `make core` | the core's own sign-off: DRC, LVS, extraction, its transimpedance row and its layout fault |
+| `make flow` | the calibration logic through the stock OpenROAD flow into build/flow, with its slack and routing figures |
 | `signoff sim signoff/nukline.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
 
 Tools: ngspice 45 with its Icarus bridge (d_cosim, `ivlng`), Icarus Verilog 13, Python 3 with NumPy,
 the KLayout Python module with the kit's PCell library (from `$PDK_ROOT`), KLayout, Magic and Netgen
-(which `signoff` runs for DRC, LVS and extraction), GNU make, and `signoff`. `.ci/run` installs make,
+(which `signoff` runs for DRC, LVS and extraction), GNU make, OpenROAD-flow-scripts in `$FLOW_HOME` with its
+OpenROAD and Yosys, and `signoff`. `.ci/run` installs make,
 NumPy and the KLayout module where they are missing and stops if one of the others is absent.
 
 ## Blocks
@@ -252,6 +254,64 @@ bases and 0.2 fF on RC's pin), and on col about 3.2 fF, so the wires we draw add
 | Post-amplifier ina, inb | 13.7, 14.3 | 6.3 and 6.7 to vss, 2.0 to each other |
 | Post-amplifier colp, coln | 10.8, 11.2 | 4.8 and 5.1 to vss, 2.8 and 1.8 to tail |
 | outp, outn | 10.1, 10.2 | 4.6 to vss, 2.1 to vdda |
+
+## Logic flow
+
+The calibration logic goes from RTL to a routed layout through the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts, platform ihp-sg13g2), driven by one script, `flow/run.sh`. `make flow` runs it
+into build/flow, and the `flow` bench of `signoff/nukline.toml` runs it in its own folder. The flow reads
+`flow/config.mk` and the constraints in `flow/cal_logic.sdc`, and no file of `$FLOW_HOME` is changed.
+The script fails if the flow fails or if any report is missing or can't be read.
+
+The flow repairs timing with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty loaded together
+and a hold margin of 0.1 ns. Once it has finished, the script loads the final database once for each
+corner, with that corner's Liberty alone, the committed SDC and the parasitics that the flow extracted,
+and reports the worst setup and hold slack (recovery and removal included). The routing figure is the
+number of the detailed router's violations, whose report must agree with its metrics, plus the nets
+that its antenna check flags. `flow/report.py` reads these reports and prints the five figures.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| Clock | 40 ns, uncertainty 0.2 ns (setup) and 0.05 ns (hold) | the front end's 25 MHz clock |
+| Derate | 0.95 early and 1.05 late, on cells and nets | the specification's 5 %, in the SDC so that the flow repairs with it |
+| cmp | 0 to 10 ns after the falling edge, driven by a buf_1 | the comparator fires on the falling edge and its latch holds the decision until the next one |
+| rst_n | at most 8 ns after the rising edge, no removal check | the reset is asynchronous, and a release close to the edge is what the second synchroniser flop is for |
+| Outputs | valid 10 ns after the rising edge, 20 fF each | the DAC and the front end must settle before the comparator fires, and each output drives one inverter over about 100 um of wire |
+
+The die is 140 um square with a core of about 97 um, because the platform's power ring needs a core of
+that size. The routing tracks follow the cells' 0.48 by 0.42 um grid, the clock tree's clusters hold at
+most 8 sinks (Liberty's fanout limit), and the gaps get fill cells only, because decap cells break rule
+M1.b of the kit's DRC. The seed is fixed, so a run repeats exactly. Port delays count from the clock's edge at
+the pin, ahead of the tree's insertion delay of 0.17 ns (fast) to 0.37 ns (slow), which is small
+against these slacks.
+
+`signoff sim signoff/nukline.toml flow --corner tt --samples 0` on 2026-12-22 gave the figures below,
+on the routed layout with the flow's extracted parasitics. The bench has no corners of its own, so
+signoff lists them at tt.
+
+| Figure | Limit | Result |
+|---|---|---|
+| Routing violations, detailed router and antenna | 0 | 0 |
+| Setup slack at slow (ns) | at least 0 | 7.751 |
+| Hold slack at slow (ns) | at least 0 | 0.326 |
+| Setup slack at fast (ns) | at least 0 | 8.956 |
+| Hold slack at fast (ns) | at least 0 | 0.110 |
+
+The routed block has 202 standard cells and 3,097 um2 of cell area in its 9,435 um2 core, with 1,780
+fill cells beside them:
+
+| Cells | Count |
+|---|---|
+| Flip-flops | 29 |
+| Gates and inverters | 137 |
+| Buffers that the flow added at the ports (12), for fanout (10) and for hold (2) | 24 |
+| Clock tree buffers and dummy loads | 12 |
+
+Setup is set at both corners by the comparator's decision, which reaches the code registers through
+about 2.2 ns of logic at slow in the 10 ns of the low phase that the input delay leaves. Hold at fast
+sits at the 0.1 ns margin that the flow repairs to. The flow's own report with both corners loaded
+gives the same worst slack to within 2 ps. The flow and both timing runs take 88 s of wall time on 4
+cores (`FLOW_CORES` sets the limit).
 
 ## CPU budget
 
