@@ -10,7 +10,7 @@ CORNER ?= tt
 SAMPLES ?= 30
 PARTS ?= all,families,groups
 
-.PHONY: all top cosim dc layout plot core trim crossings offset-table unit test clean
+.PHONY: all top cosim dc layout plot plots core trim crossings offset-table unit test clean
 
 all: top
 
@@ -64,6 +64,13 @@ plot: doc/core_layout.png
 
 doc/core_layout.png: layout/plot.py build/layout/core.gds
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/core.gds $@
+
+# The datasheet's curves from a finished sign-off run (the model's CSV files at each corner and the top
+# bench's waveform at tt), e.g. make plots RUN=build/signoff/nukline, and the layout picture
+RUN ?= build/signoff/nukline
+
+plots: plot
+	$(PYTHON) -m model.plots $(RUN)
 
 core: layout
 	$(SIGNOFF) run signoff/core.toml

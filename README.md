@@ -84,9 +84,8 @@ At the five crossings (`signoff/crossings.toml`, the same CI run, extracted core
 | fast_hot_low | 1.17 | 670 | 0 | 85.5 | 42.0 |
 | fast_cold | 1.24 | 670 | 0 | 91.1 | 53.5 |
 
-The model rows (bandwidth agreement and the model eye), the logic bench, the reset test and the
-OpenROAD flow are not built yet and are listed in `signoff/pending`, with the datasheet and two of the
-four planted faults. The design failures met so far are in the design-failure notes (`doc/`), and the
+The model's figures are under Model. The logic bench, the reset test and the OpenROAD flow are not
+built yet and are listed in `signoff/pending`, with the datasheet and the planted logic fault. The design failures met so far are in the design-failure notes (`doc/`), and the
 reviews of the architecture and of the first cut in the design review (`doc/`).
 
 ## Headroom
@@ -135,6 +134,65 @@ those of `signoff/nukline.toml`.
 | fast_hot_low | ff | bcs | bcs | 2.375 / 1.08 | 85 |
 | fast_cold | ff | bcs | bcs | 2.625 / 1.32 | -40 |
 
+## Model
+
+`model/` is one command bench, `model` in `signoff/nukline.toml` (`python3 -m model`), run at each
+corner. In its run folder it writes ngspice decks that include signoff's header (kit models,
+temperature, vdd, vddd) and its netlist of the core, as Magic extracts it, and of the DAC, bias block,
+comparator and coil. The analog top `circuits/afe.sp` is included without its includes of those cells,
+so the blocks carry the chain's own wiring and loads: the DAC at code 32, the bias block, the idle
+comparator and 50 fF on each output.
+
+- Blocks: a current into `in` in place of the photodiode and coil gives Zin(f) = v(in)/I, the TIA's
+  transfer to x, (v(xsig) - v(xdum))/I, with the post-amplifier as its load, and the post-amplifier's
+  response (v(outp) - v(outn))/(v(xsig) - v(xdum)), from 10 MHz to 30 GHz. Four .noise runs with the
+  input open, shorted, on 100 ohm and on 150 fF give the analog top's input noise as a two-port with
+  correlated en and in. A current into xsig gives the TIA two-port's other Z-parameters. DC runs at
+  codes 32, 0 and 63 (photodiode dark) give the offset, the DAC's step and its range at the output.
+- Model: the ladder is a scikit-rf network built from the specification's numbers (photodiode 150 fF and
+  10 ohm, coil 3 nH and 18.85 ohm), never from the netlists, terminated by Zin(f). Zt(f) is the current
+  into `in` over the photocurrent times the two block responses. The noise is the two-port's behind the
+  ladder's source impedance, with the thermal noise of the ladder's resistances. The eye superposes the
+  pulse response of Zt(f) over the repeated PRBS7 pattern (10 Gb/s, 60 uA peak to peak, 20 ps edges),
+  takes the threshold at the mean and the best sampling delay, and subtracts 2 x 7.03 sigma of the output
+  noise over the whole sweep (1e-12). The Edwards-Sinsky factors mu1 and mu2 are those of the coil and
+  the TIA two-port (port 1 at the photodiode's anode, port 2 at xsig), from S-parameters on 50 ohm.
+- Chain: the same command runs the chain's AC and noise on transistors (photodiode model, coil cell,
+  analog top, as the ac and noise benches have them), with the coil in place and shorted. It prints
+  `bw_error_pct`, the magnitude of the model's bandwidth less the chain's, over the chain's.
+
+The composition is exact for a linear circuit, because the ladder meets the receiver at `in` alone; so
+the model departs from the transistors only where the netlists of the photodiode and the coil depart from
+the specification, which is what its planted fault (`tests/faults/coil_loss_across.patch`, the coil's
+loss netlisted across the coil) shows: 75 %, 109 % and 43 % of bandwidth error at tt, slow and fast.
+It neglects noise below 10 MHz (flicker noise) and above the sweep, and any photodiode noise but that
+of its series resistance, as the bench model does. Above 30 GHz the eye extends Zt(f) by two poles; this
+moves the eye by 0.02 mV at tt. The model needs NumPy and scikit-rf (which brings SciPy and pandas),
+and `make plots` needs matplotlib.
+
+`signoff sim signoff/nukline.toml model --corner tt --samples 0` (and slow, fast) on 2026-12-22, and the
+same figures from `signoff run signoff/nukline.toml` that day (model figures from the extracted core's
+block simulations; chain figures from the extracted core on transistors):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Model -3 dB bandwidth (GHz) | 10.32 | 9.97 | 10.69 |
+| Chain -3 dB bandwidth, on transistors (GHz) | 10.32 | 9.97 | 10.69 |
+| bw_error_pct (at most 10) | 1.2e-5 | 3.0e-5 | 2.8e-6 |
+| Model transimpedance at 100 MHz (dBohm) | 64.28 | 64.98 | 63.51 |
+| Model input noise, 10 MHz to 10 GHz (uA rms; chain 1.28, 1.15, 1.40) | 1.278 | 1.149 | 1.402 |
+| Model eye before noise (mV) / output noise sigma (mV) | 97.1 / 2.92 | 105.5 / 2.69 | 88.4 / 3.18 |
+| eye_opening_pct (stretch, at least 50) | 57.1 | 63.5 | 48.6 |
+| Smallest Edwards-Sinsky mu1 / mu2, 10 MHz to 30 GHz | 1.385 / 1.008 | 1.431 / 1.007 | 1.375 / 1.008 |
+| Offset at code 32 (mV) / DAC step (mV) | -1.08 / 2.17 | -0.98 / 1.99 | -1.16 / 2.34 |
+| Output at code 0 / at code 63 (mV) | 68.5 / -68.5 | 62.6 / -62.5 | 73.7 / -73.7 |
+
+The stretch row of the model eye is missed at fast, where the 2.1 dB of peaking and the largest noise
+meet. The run takes about 8 CPU-seconds of ngspice a corner. `make plots` draws the transimpedance, the
+input noise density, the eyes and the Edwards-Sinsky factors into `doc/` (transimpedance.png,
+input_noise.png, eye.png, stability.png) from a finished `signoff run signoff/nukline.toml`; those in
+`doc/` come from that run of 2026-12-22.
+
 ## Use
 
 | Command | What it does |
@@ -147,10 +205,12 @@ those of `signoff/nukline.toml`.
 | `make crossings` | the top bench once at each of the five crossings, outside CI |
 | `make layout` | draws the core into build/layout/core.gds |
 | `make plot` | the picture of the core in doc/core_layout.png |
+| `make plots RUN=build/signoff/nukline` | the datasheet's PNGs in doc/ from a finished sign-off run, and the layout picture |
 | `make core` | the core's own sign-off: DRC, LVS, extraction, its transimpedance row and its layout fault |
 | `signoff sim signoff/nukline.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
 
 Tools: ngspice 45 with its Icarus bridge (d_cosim, `ivlng`), Icarus Verilog 13, Python 3 with NumPy,
+scikit-rf and matplotlib,
 the KLayout Python module with the kit's PCell library (from `$PDK_ROOT`), KLayout, Magic and Netgen
 (which `signoff` runs for DRC, LVS and extraction), GNU make, and `signoff`. `.ci/run` installs make,
 NumPy and the KLayout module where they are missing and stops if one of the others is absent.
