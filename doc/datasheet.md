@@ -1,0 +1,290 @@
+# Nukline datasheet
+
+Nukline is a 10 Gb/s photodiode receiver front end on IHP SG13G2. It takes the photocurrent of a
+150 fF photodiode and delivers a differential voltage with about 64 dBohm of transimpedance and
+10 GHz of bandwidth. The photodiode, a 3 nH coil placed outside the core and the TIA input, padded
+to the same 150 fF, form one constant-k pi section with a 100 ohm characteristic impedance and a
+10.6 GHz cutoff. The TIA's input resistance terminates that ladder, so the bandwidth is set by the
+ladder and not by the 5 GHz pole that the lumped input would give.
+
+The TIA is pseudo-differential. Each half is an npn13G2 cascode common-emitter stage with an emitter
+follower and rsil shunt feedback, and the dummy half sees a 150 fF replica of the photodiode. A
+Cherry-Hooper post-amplifier with rppd loads over rsil degeneration follows, so the transimpedance
+tracks rppd rather than rsil over temperature. At start-up the calibration logic nulls the output
+offset with a 6-bit current DAC (plus or minus 40 uA) at the two TIA inputs. It runs two
+successive-approximation searches on a StrongARM comparator, the second with the comparator inputs
+swapped, and loads the mean of the two codes, so that the comparator's own offset cancels. One
+beta-multiplier with a start-up circuit biases every block.
+
+```
+ photodiode ---[ coil 3 nH ]--- in ---> TIA, signal half --- x ---+
+                                |                                 +--> Cherry-Hooper --+--> outp, outn
+              DAC, 6 bit -------+                                 |    post-amplifier  |
+                                |                                 |                    v
+ 150 fF replica --------------- ind --> TIA, dummy half ---- x ---+   swap gates, StrongARM
+                                                                                       |
+ beta-multiplier bias --> every block          calibration logic <--- cmp -------------+
+                                               ---> code[5:0], swap, cmp_en
+```
+
+## Pins
+
+The receiver is the analog top (`afe`) and the calibration logic (`cal_logic`) joined by the internal
+signals in the second table.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| vdda | supply | 2.375 to 2.625 V | analog supply of the TIA pair, post-amplifier, comparator and bias |
+| vddd | supply | 1.08 to 1.32 V | logic supply, DAC switches, level shifters and the calibration logic |
+| vss | ground | | common ground and substrate |
+| in | input | analog | photodiode anode through the 3 nH coil; sits at about 0.88 V |
+| outp, outn | output | analog | differential output, about 1.34 V common mode at tt; drives 50 fF a side |
+| clk | input | vddd | 25 MHz clock, needed during calibration only |
+| rst_n | input | vddd | active-low reset; calibration starts when it is released |
+| done | output | vddd | asserted 17 clock cycles after reset release once the code is loaded |
+| clip | output | vddd | asserted with done when a search ended at code 0 or 63, i.e. the offset is outside the DAC range |
+
+| Internal signal | From, to | Function |
+|---|---|---|
+| code[5:0] | logic to DAC | trim code, mid-scale 32 |
+| swap | logic to comparator | swaps the comparator inputs for the second search |
+| cmp_en | logic to comparator | gates the comparator clock, low after calibration |
+| cmp | comparator to logic | latched decision, read by the logic on the rising clock edge |
+
+The photodiode's cathode returns to vdda. The dummy input ind is inside the core and carries the
+replica, so the bond pad sees only in.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Analog supply vdda | 2.375 | 2.5 | 2.625 | V |
+| Logic supply vddd | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| Photodiode capacitance | | 150 | | fF |
+| Photodiode series resistance | | 10 | | ohm |
+| Input coil (outside the core) | | 3 nH, 18.85 ohm (Q of 10 at 10 GHz) | | |
+| Output load, each side | | 50 | | fF |
+| Clock during calibration | | 25 | | MHz |
+| Data rate | | 10 | | Gb/s |
+
+## Calibration
+
+After rst_n is released, the logic waits two cycles in its synchroniser, settles one cycle at code 32,
+and runs search A over six cycles with the comparator straight. It then restarts at code 32 with the
+comparator inputs swapped, settles one cycle and runs search B, reading the decision inverted. The
+last cycle loads (A + B + 1)/2 rounded down, returns swap to 0, stops the comparator clock and asserts
+done, 17 cycles (680 ns at 25 MHz) after the release. The DAC moves on the rising edge, the comparator
+fires on the following falling edge after 20 ns of settling, and the logic reads its latched decision
+on the next rising edge.
+
+Search A ends where the output offset equals minus the comparator's offset, and search B where it
+equals plus it, so their mean nulls the output alone. Both searches truncate the same way, which is
+why the sum is rounded up before it is halved. The residual is then within one DAC step plus the DAC's
+differential nonlinearity.
+
+| Code | Signal input sinks | Dummy input sinks | Differential correction |
+|---|---|---|---|
+| 0 | 0 | 63 Iu | -40 uA |
+| 32 | 32 Iu | 31 Iu | +0.63 uA |
+| 63 | 63 Iu | 0 | +40 uA |
+
+Iu is 40/63 uA at 27 C. It is copied from the bias reference, so it goes as VT over rsil, and one
+step moves the output by about 2 mV.
+
+A search that ends at code 0 or 63 has run out of range, and clip is asserted with done. A comparator
+decision that the logic reads as unknown fails the calibration: the code returns to 32, swap and
+cmp_en fall and done stays low until the next reset.
+
+## Electrical characteristics
+
+Every figure below comes from the CI run of 2026-12-22, `signoff run` on `signoff/nukline.toml`, at
+the three corners: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C, worst-case rsil, rppd, cmim and HBTs,
+vddd 1.08 V) and fast (ff, 2.625 V, 85 C, best case, vddd 1.32 V). Min and max are the extremes over
+the three corners, with the corner that gives each, and typ is tt. Source says what was simulated.
+Extracted means the drawn core as Magic extracts it (capacitance only) with the bias block, DAC,
+comparator and coil from their schematics. signoff's own tables call that mix "schematic", because
+not every block is drawn.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Differential transimpedance | 100 MHz | 63.51 (fast) | 64.28 | 64.98 (slow) | dBohm | at least 60 | extracted, ac |
+| -3 dB bandwidth | with the ladder | 9.97 (slow) | 10.32 | 10.69 (fast) | GHz | at least 7 (stretch 9) | extracted, ac |
+| -3 dB bandwidth | coil shorted | 4.92 (slow) | 6.20 | 8.08 (fast) | GHz | reported | extracted, ac |
+| Peaking over the 100 MHz value | with the ladder | 0.00 (slow) | 0.69 | 2.09 (fast) | dB | stretch, at most 1.5 | extracted, ac |
+| Group-delay variation | 100 MHz to 7 GHz | 10.6 (slow) | 20.3 | 31.8 (fast) | ps | stretch, at most 20 | extracted, ac |
+| TIA input resistance | 100 MHz | 86.4 (fast) | 104.2 | 122.7 (slow) | ohm | 85 to 115, project row, open | extracted, ac |
+| Input-referred noise | 10 MHz to 10 GHz | 1.15 (slow) | 1.28 | 1.40 (fast) | uA rms | at most 1.8 | extracted, noise |
+| TIA loop phase margin, signal half | worst crossing | 56.3 (fast) | 63.1 | 73.6 (slow) | deg | at least 50 | extracted, loop |
+| TIA loop phase margin, dummy half | worst crossing | 82.1 (fast) | 87.1 | 92.3 (slow) | deg | at least 50 | extracted, loop |
+| Post-amplifier loop phase margin | differential | 94.4 (slow) | 98.6 | 101.3 (fast) | deg | at least 50 | extracted, loop |
+| Bias current after a supply ramp, over its operating point | 10 ns and 10 us ramps | 1.000 | 1.000 | 1.000 | | 0.95 to 1.05 | extracted, startup |
+| DAC step at the output | codes 0 and 63 | 1.99 (slow) | 2.17 | 2.34 (fast) | mV | | extracted, model bench |
+| DAC range at the output | code 0 / code 63 | +/-62.6 (slow) | +/-68.5 | +/-73.7 (fast) | mV | | extracted, model bench |
+| Calibration time | after reset release | 670 | 670 | 670 | ns | at most 1000 | extracted, top, 30 samples |
+| Bit errors | 127 bits of PRBS7, 60 uA pp | 0 | 0 | 0 | | 0 | extracted, top, 30 samples |
+| Vertical eye, threshold at the mean | 60 uA pp, no noise | 84.2 (fast) | 94.8 | 105.2 (slow) | mV | at least 30 at tt | extracted, top |
+| Power from both supplies | receiving, after calibration | 30.3 (slow) | 40.3 | 52.6 (fast) | mW | at most 50 at tt | extracted, top |
+
+The eye and power at tt are the run without mismatch. At slow and fast they are the extremes over the
+30 mismatch samples, because the top bench runs there with samples only. The eye comes from a
+transient, in which ngspice's devices make no noise, so it is the opening before noise.
+
+The input resistance leaves the project's 85 to 115 ohm window at slow. It goes as RF/(1 + A0), and
+RF is rsil while the loop gain A0 is set by the headroom across RC, which cannot follow rsil's 2.8 to 1
+range over the corners. The design-failure notes give the analysis and three attempts. Where Rin is
+low, at fast, the ladder peaks by 2.1 dB and the group delay varies by 32 ps. Power reaches 52.6 mW at fast,
+above the 50 mW that the architecture budgets for the worst corner. The specification limits power at
+tt alone, where it is 40.3 mW.
+
+## Offset before and after trim
+
+The top bench calibrates each of 30 fixed-seed mismatch samples at every corner and then receives
+PRBS7. A sample number gives the same mismatch draw in the trim and top benches, so the trim reach and
+the residual below belong to the same 30 circuits.
+
+| Figure, 30 samples | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| Untrimmed offset, range (mV) | -26.3 to 39.3 | -26.3 to 41.3 | -27.0 to 38.7 | reported | extracted, top |
+| Untrimmed offset, sigma (mV) | 16.6 | 16.6 | 17.2 | reported | extracted, top |
+| Untrimmed offset, sigma with every unit drawn apart (mV) | 9.9 | 9.6 | 10.4 | reported | schematic, `make offset-table` |
+| Trim reach, smallest (mV) | 26.5 | 18.9 | 32.2 | at least 10, project row | extracted, trim |
+| Residual after calibration, worst (mV) | 1.91 | 1.61 | 2.03 | at most 6 | extracted, top |
+| Residual with 15 uA pushed in / drawn out (mV) | 0.30 / 1.91 | 0.89 / 1.13 | 1.00 / 1.37 | at most 6, project row | extracted, top |
+| Clip with 15 uA pushed in or drawn out | 0 | 0 | 0 | 0, project row | extracted, top |
+
+The trim reach is how far the DAC can push the output past zero, the smaller of the output at code 0
+and minus the output at code 63. The extracted core shows a larger sigma than the schematic because
+Magic merges the four unit transistors of Q3 and of the post-amplifier's pairs into one device, which
+the kit's mismatch model then gives a single draw. The schematic figure, with every unit drawing its
+own mismatch, is the one to expect from silicon. The trim rows are met on the pessimistic extraction
+as well.
+
+## Over the crossings
+
+The short benches run again at five crossings of the specification's ranges (`signoff/crossings.toml`,
+the same CI run, extracted core). The crossings set MOS against HBT and passives against transistors
+at the ends of the supply and temperature ranges.
+
+| Crossing | MOS, HBT, passives | vdda (V), temperature (C) | zt (dBohm) | bw (GHz) | Rin (ohm) | Noise (uA) | TIA margin (deg) | Trim reach (mV) | Model eye (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| cold_crossed | ss, wcs, bcs | 2.375, -40 | 63.10 | 10.82 | 100.0 | 1.32 | 69.1 | 16.3 | 52.9 |
+| hot_crossed | ff, bcs, wcs | 2.375, 85 | 65.05 | 9.31 | 124.2 | 1.19 | 63.6 | 31.7 | 62.2 |
+| slow_hot | ss, wcs, wcs | 2.375, 85 | 64.45 | 7.83 | 141.0 | 1.25 | 68.1 | 25.0 | 62.9 |
+| fast_hot_low | ff, bcs, bcs | 2.375, 85 | 63.38 | 10.53 | 99.0 | 1.37 | 60.0 | 32.9 | 51.2 |
+| fast_cold | ff, bcs, bcs | 2.625, -40 | 64.00 | 11.01 | 74.8 | 1.24 | 66.1 | 26.0 | 49.7 |
+
+The trim reach at the crossings is the smallest of 10 samples. `make crossings` also runs the whole
+receiver once at each crossing, outside CI. On 2026-12-22 it gave 0 bit errors and a residual of 1.00
+to 1.24 mV at every crossing, with power up to 53.5 mW at fast_cold.
+
+## Curves
+
+The plots are made by `make plots` (`model/plots.py`) from the run folder of the CI run of
+2026-12-22, and each one says so in its title. The model bench writes the curves into its run folder
+at each corner, and the transistor eye is read from the top bench's waveform at tt.
+
+![Transimpedance](transimpedance.png)
+
+The differential transimpedance of the extracted core on transistors at the three corners, with the
+ladder and with the coil shorted, and the model's at tt. The coil adds 4 to 5 GHz of bandwidth at every
+corner. At fast the low input resistance lets the ladder peak near 7 GHz.
+
+![Input noise density](input_noise.png)
+
+The input-referred noise density, the output noise over |Zt|, on transistors and from the model. It is
+flat near 10 pA/rtHz up to a few GHz and then rises with the TIA's voltage noise across the input
+capacitance. Integrated from 10 MHz to 10 GHz it gives the noise row.
+
+![Eye](eye.png)
+
+The eye at tt on transistors (top bench, 127 bits after calibration) beside the model's eye, the
+model's pulse response superposed over the repeated pattern. Both are without noise. The model gives
+97.1 mV against 94.8 mV on transistors.
+
+![Edwards-Sinsky factor](stability.png)
+
+The Edwards-Sinsky factors of the coil and TIA two-port, port 1 at the photodiode and port 2 at x,
+in 50 ohm. mu1 stays above 1 over the whole sweep, so the two-port is unconditionally stable for any
+passive source and load. Its smallest value is 1.38 at tt, at the top of the sweep.
+
+![Core layout](core_layout.png)
+
+The drawn core, 167.1 x 166.2 um, made by `make plot` (`layout/plot.py`). The matched transistors sit
+in the middle, one row of eight units for each pair, with the signal half and the dummy half on
+alternate places so that their centroids coincide.
+
+## Model
+
+The model (`model/`) is built from block simulations of the extracted core at each corner. A current
+driven into `in` gives the TIA's input impedance Zin(f), its transfer to x with the post-amplifier as
+its load, and the post-amplifier's response with the comparator and 50 fF on each output. The ladder
+(photodiode 150 fF and 10 ohm, coil 3 nH and 18.85 ohm) is a scikit-rf network built from the
+specification's numbers and terminated by Zin(f). Its current into `in` times the two block responses
+gives Zt(f). The noise is a correlated two-port, taken from four noise runs with different source
+impedances at `in`, and referred back through the ladder. The same command runs the whole chain's AC
+on transistors at that corner for comparison.
+
+| Figure | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| Model bandwidth (GHz) | 10.32 | 9.97 | 10.68 | | model |
+| Chain bandwidth (GHz) | 10.32 | 9.97 | 10.68 | | extracted |
+| Bandwidth error, model against chain (%) | 0.00001 | 0.00003 | 0.000003 | at most 10 | model and extracted |
+| Model transimpedance at 100 MHz (dBohm) | 64.28 | 64.98 | 63.51 | | model |
+| TIA to x / post-amplifier at 100 MHz (dBohm / dB) | 59.39 / 4.88 | 58.23 / 6.74 | 59.74 / 3.77 | | model |
+| Model input noise, 10 MHz to 10 GHz (uA rms) | 1.278 | 1.149 | 1.402 | | model |
+| Chain input noise, 10 MHz to 10 GHz (uA rms) | 1.280 | 1.151 | 1.404 | | extracted |
+| Output noise sigma, 10 MHz to 29 GHz (mV) | 2.92 | 2.69 | 3.18 | | model |
+| Model eye before noise (mV) | 97.1 | 105.5 | 88.4 | | model |
+| Model eye opening at 1e-12 (% of the swing) | 57.1 | 63.5 | 48.6 | stretch, at least 50 | model |
+| Edwards-Sinsky factor, smallest mu1 | 1.385 | 1.431 | 1.375 | | model, scikit-rf |
+
+The composition is exact for a linear circuit, because the ladder meets the receiver at `in` alone,
+so the model and the chain agree to a few parts in a million. What the bandwidth row guards is the rest
+of the chain. A photodiode or coil netlist that strays from the specification, or a load that the
+block runs do not see, moves the chain and not the model (the planted coil fault gives 43 to 109 %).
+
+The model's eye is the pulse response of Zt(f) superposed over the repeated PRBS7 pattern at
+10 Gb/s and 60 uA peak to peak, sampled at its best phase with the threshold at the mean. From that
+opening we take 2 x 7.03 sigma of output noise for a 1e-12 error rate and give the rest as a share of
+the peak-to-peak swing. The noise is integrated over the whole sweep, to 29 GHz, because the decision
+circuit sees all of it. At fast this leaves 48.6 %, short of the 50 % stretch goal. Over the noise
+row's band alone (10 MHz to 10 GHz) it would be about 66 %.
+
+## Calibration logic
+
+`rtl/cal_logic.sv` is synthesisable SystemVerilog. Its self-checking testbench runs it against a
+behavioural front end with an output offset, a DAC with per-bit weight errors and a comparator with
+its own offset behind the swap gates, on 21 cases whose code is worked out by hand and 12 seeded random
+cases. A reset test watches every output for unknown values in and after reset. Both are Icarus runs.
+The kit's stock OpenROAD flow takes the logic from RTL to a routed block at 25 MHz, with the slow and
+fast Liberty corners and a 5 % derate on cells and nets.
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| Testbench failures | 0 | 0 | RTL, Icarus |
+| Outputs unknown after reset | 0 | 0 | RTL, Icarus |
+| Done after reset release | 17 cycles, 679 ns worst case | at most 1 us | RTL, Icarus |
+| Routing violations | 0 | 0 | routed, OpenROAD |
+| Setup / hold slack at slow (ns) | 7.751 / 0.326 | at least 0 | routed, OpenSTA |
+| Setup / hold slack at fast (ns) | 8.956 / 0.110 | at least 0 | routed, OpenSTA |
+| Standard cells, without fill | 202 | | routed, OpenROAD |
+
+The cosimulated top bench runs the same RTL through ngspice's d_cosim at every corner and sample, and
+completes the calibration in 670 ns.
+
+## Open items
+
+These figures are not met and stand in the project's list of open items (`signoff/pending`), which
+CI prints:
+
+- The TIA input resistance leaves 85 to 115 ohm at slow (122.7 ohm) and at three crossings (74.8 to
+  141.0 ohm). The design-failure notes give the analysis and three attempts.
+- Peaking (2.09 dB at fast, stretch goal 1.5 dB) and group-delay variation (31.8 ps at fast, stretch
+  goal 20 ps) follow the low input resistance at fast.
+- The model eye is 48.6 % at fast and 49.7 % at fast_cold, short of the 50 % stretch goal.
+- Power at fast is 50.0 to 52.6 mW over the 30 samples, above the architecture's 50 mW budget for the
+  worst corner. The specification's limit applies at tt only.
+- The extracted top bench overstates the untrimmed offset, as explained under Offset before and after
+  trim. This is a limit of the sign-off tool's extraction, and `make offset-table` on the schematic
+  stands in.
