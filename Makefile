@@ -74,7 +74,7 @@ doc/core_layout.png: layout/plot.py build/layout/core.gds
 RUN ?= build/signoff/nukline
 
 plots: plot
-	$(PYTHON) -m model.plots $(RUN)
+	$(PYTHON) -m model.plots $(RUN) $(if $(RUN_NAME),--name "$(RUN_NAME)")
 
 core: layout
 	$(SIGNOFF) run signoff/core.toml

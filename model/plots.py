@@ -68,6 +68,7 @@ class Run:
     """The model bench's files at each corner and the top bench's waveform at tt."""
 
     def __init__(self, folder):
+        self.name = None
         self.folder = folder
         self.corners = {}
         for corner in CORNERS:
@@ -89,7 +90,8 @@ class Run:
         self.date = datetime.date.fromtimestamp(stamp).isoformat()
 
     def caption(self, what):
-        return f"{what}\nmade by make plots from {os.path.relpath(self.folder, ROOT)} of {self.date}"
+        source = self.name or f"{os.path.relpath(self.folder, ROOT)} of {self.date}"
+        return f"{what}\nmade by make plots from {source}"
 
 
 def save(figure, path):
@@ -213,9 +215,11 @@ def main(argv=None):
     parser.add_argument("run", nargs="?", default=os.path.join(ROOT, "build", "signoff", "nukline"),
                         help="the folder that signoff run signoff/nukline.toml left")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
+    parser.add_argument("--name", help="the run as the captions name it, in place of its folder and date")
     args = parser.parse_args(argv)
     try:
         run = Run(os.path.abspath(args.run))
+        run.name = args.name
         for name, draw in PICTURES.items():
             draw(run, os.path.join(args.out, name))
     except PlotError as error:

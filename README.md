@@ -46,11 +46,29 @@ run with 5 and with 30 fixed-seed mismatch samples at each corner. Corners are t
 | Untrimmed output offset over 30 samples (mV) | reported | -26.3 to 39.3 | -26.3 to 41.3 | -27.0 to 38.7 |
 | Trim reach, smallest over 30 samples (mV) | at least 10 (project row) | 26.5 | 18.9 | 32.2 |
 | Residual offset after calibration, worst of 30 samples (mV) | at most 6 | 1.91 | 1.61 | 2.03 |
-| Residual offset with 15 uA pushed in / drawn out (mV), clip output | at most 6, clip low | 0.30 / 1.91, 0 | 0.89 / 1.13, 0 | 1.02 / 1.37, 0 |
+| Residual offset with 15 uA pushed in / drawn out (mV), clip output | at most 6, clip low | 0.30 / 1.91, 0 | 0.89 / 1.13, 0 | 1.00 / 1.37, 0 |
 | Calibration time after reset release (ns) | at most 1000 | 670 | 670 | 670 |
 | Bit errors on 127 bits of PRBS7, every sample | 0 | 0 | 0 | 0 |
 | Vertical eye, threshold at the mean, no mismatch (mV) | at least 30 at tt | 94.8 | | |
 | Power from both supplies while receiving (mW) | at most 50 at tt | 40.3 | | |
+| Model -3 dB bandwidth against the transistors, error (%), model and extracted | at most 10 | 0.00001 | 0.00003 | 0.000003 |
+| Model eye opening at 1e-12, share of the swing (%), model | stretch, at least 50 | 57.1 | 63.5 | 48.6 |
+| Smallest Edwards-Sinsky factor mu1 of the coil and TIA, 10 MHz to 30 GHz, model | reported | 1.385 | 1.431 | 1.375 |
+
+| Figure, calibration logic (judged once) | Limit | Result |
+|---|---|---|
+| Testbench failures, RTL under Icarus | 0 | 0 |
+| Outputs unknown after reset, RTL under Icarus | 0 | 0 |
+| Routing violations after the stock OpenROAD flow | 0 | 0 |
+| Setup / hold slack at the slow corner with 5 % derate (ns) | at least 0 | 7.751 / 0.326 |
+| Setup / hold slack at the fast corner with 5 % derate (ns) | at least 0 | 8.956 / 0.110 |
+
+The four planted faults are caught in that run. Leaving out CF takes the TIA margin down to 23.0
+degrees at fast (pm_tia), the coil's loss netlisted across the coil instead of in series gives the
+model a bandwidth error of 43 to 109 % (model_bw), search B's decision left uninverted fails 56 checks
+of the logic testbench (logic_bench), and a dummy follower's base stub landing on its signal neighbour
+shorts xsig to xdum (LVS of the core). The datasheet (`doc/`) gives the characteristics over the
+corners, the model, the offset statistics and the main curves.
 
 The untrimmed offset has a sigma of 9.9 mV at tt, 9.6 mV at slow and 10.4 mV at fast with every unit
 transistor drawing its own mismatch (`make offset-table`, schematic, 30 samples). The extracted core
@@ -65,13 +83,15 @@ three attempts). Where it is low, at fast, the ladder peaks by 2.1 dB.
 
 At the five crossings (`signoff/crossings.toml`, the same CI run, extracted core):
 
-| Crossing | zt (dBohm) | bw (GHz) | Rin (ohm) | Noise (uA) | TIA margin (deg) | Post-amp margin (deg) | Trim reach, 10 samples (mV) |
-|---|---|---|---|---|---|---|---|
-| cold_crossed | 63.10 | 10.82 | 100.0 | 1.32 | 69.1 | 94.1 | 16.3 |
-| hot_crossed | 65.05 | 9.31 | 124.2 | 1.19 | 63.6 | 103.4 | 31.7 |
-| slow_hot | 64.45 | 7.83 | 141.0 | 1.25 | 68.1 | 108.7 | 25.0 |
-| fast_hot_low | 63.38 | 10.53 | 99.0 | 1.37 | 60.0 | 101.4 | 32.9 |
-| fast_cold | 64.00 | 11.01 | 74.8 | 1.24 | 66.1 | 89.1 | 26.0 |
+| Crossing | zt (dBohm) | bw (GHz) | Rin (ohm) | Noise (uA) | TIA margin (deg) | Post-amp margin (deg) | Trim reach, 10 samples (mV) | Model eye (%) |
+|---|---|---|---|---|---|---|---|---|
+| cold_crossed | 63.10 | 10.82 | 100.0 | 1.32 | 69.1 | 94.1 | 16.3 | 52.9 |
+| hot_crossed | 65.05 | 9.31 | 124.2 | 1.19 | 63.6 | 103.4 | 31.7 | 62.2 |
+| slow_hot | 64.45 | 7.83 | 141.0 | 1.25 | 68.1 | 108.7 | 25.0 | 62.9 |
+| fast_hot_low | 63.38 | 10.53 | 99.0 | 1.37 | 60.0 | 101.4 | 32.9 | 51.2 |
+| fast_cold | 64.00 | 11.01 | 74.8 | 1.24 | 66.1 | 89.1 | 26.0 | 49.7 |
+
+The model's bandwidth agrees with the transistors' to within 0.001 % at every crossing.
 
 `make crossings` runs the whole receiver once at each crossing, outside CI (extracted core, no mismatch,
 2026-12-22):
@@ -84,10 +104,9 @@ At the five crossings (`signoff/crossings.toml`, the same CI run, extracted core
 | fast_hot_low | 1.17 | 670 | 0 | 85.5 | 42.0 |
 | fast_cold | 1.24 | 670 | 0 | 91.1 | 53.5 |
 
-The model's figures are under Model, the calibration logic's testbench and reset test under
-Calibration logic, and its OpenROAD flow under Logic flow. The design failures met so far are in the
-design-failure notes (`doc/`), and the
-reviews of the architecture and of the first cut in the design review (`doc/`).
+How the model, the logic testbench and the flow work is told under Model, Calibration logic and Logic
+flow. The design failures met so far are in the design-failure notes (`doc/`), and the reviews of the
+architecture and of the first cut in the design review (`doc/`).
 
 ## Headroom
 
@@ -123,8 +142,9 @@ rows. A sample number gives the same mismatch draw in every deck, so the trim an
 same 30 circuits.
 
 `signoff/core.toml` signs off the drawn core alone (DRC, LVS, extraction, the core_ac row and a planted
-layout fault, see Layout). `signoff/crossings.toml` runs the short benches at five crossings of the specification's ranges, with the
-specification's limits and the trim reach on 10 samples. Its benches and cells must stay the same as
+layout fault, see Layout). `signoff/crossings.toml` runs the short benches and the model at five
+crossings of the specification's ranges, with the specification's limits and the trim reach on 10
+samples. Its benches and cells must stay the same as
 those of `signoff/nukline.toml`.
 
 | Crossing | MOS | HBT | rsil, rppd, cmim | vdda / vddd (V) | Temperature (C) |
@@ -171,28 +191,11 @@ of its series resistance, as the bench model does. Above 30 GHz the eye extends 
 moves the eye by 0.02 mV at tt. The model needs NumPy and scikit-rf (which brings SciPy and pandas),
 and `make plots` needs matplotlib.
 
-`signoff sim signoff/nukline.toml model --corner tt --samples 0` (and slow, fast) on 2026-12-22, and the
-same figures from `signoff run signoff/nukline.toml` that day (model figures from the extracted core's
-block simulations; chain figures from the extracted core on transistors):
-
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Model -3 dB bandwidth (GHz) | 10.32 | 9.97 | 10.69 |
-| Chain -3 dB bandwidth, on transistors (GHz) | 10.32 | 9.97 | 10.69 |
-| bw_error_pct (at most 10) | 1.2e-5 | 3.0e-5 | 2.8e-6 |
-| Model transimpedance at 100 MHz (dBohm) | 64.28 | 64.98 | 63.51 |
-| Model input noise, 10 MHz to 10 GHz (uA rms; chain 1.28, 1.15, 1.40) | 1.278 | 1.149 | 1.402 |
-| Model eye before noise (mV) / output noise sigma (mV) | 97.1 / 2.92 | 105.5 / 2.69 | 88.4 / 3.18 |
-| eye_opening_pct (stretch, at least 50) | 57.1 | 63.5 | 48.6 |
-| Smallest Edwards-Sinsky mu1 / mu2, 10 MHz to 30 GHz | 1.385 / 1.008 | 1.431 / 1.007 | 1.375 / 1.008 |
-| Offset at code 32 (mV) / DAC step (mV) | -1.08 / 2.17 | -0.98 / 1.99 | -1.16 / 2.34 |
-| Output at code 0 / at code 63 (mV) | 68.5 / -68.5 | 62.6 / -62.5 | 73.7 / -73.7 |
-
-The stretch row of the model eye is missed at fast, where the 2.1 dB of peaking and the largest noise
-meet. The run takes about 8 CPU-seconds of ngspice a corner. `make plots` draws the transimpedance, the
-input noise density, the eyes and the Edwards-Sinsky factors into `doc/` (transimpedance.png,
-input_noise.png, eye.png, stability.png) from a finished `signoff run signoff/nukline.toml`; those in
-`doc/` come from that run of 2026-12-22.
+The model's figures at the three corners and at the crossings are in the Results table and in the
+datasheet (`doc/`), under Model. The run takes about 8 CPU-seconds of ngspice a corner. `make plots`
+draws the transimpedance, the input noise density, the eyes and the Edwards-Sinsky factors into `doc/`
+(transimpedance.png, input_noise.png, eye.png, stability.png) from the folder of a finished
+`signoff run signoff/nukline.toml`, and says which in each title.
 
 ## Use
 
@@ -212,12 +215,13 @@ input_noise.png, eye.png, stability.png) from a finished `signoff run signoff/nu
 | `make flow` | the calibration logic through the stock OpenROAD flow into build/flow, with its slack and routing figures |
 | `signoff sim signoff/nukline.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
 
-Tools: ngspice 45 with its Icarus bridge (d_cosim, `ivlng`), Icarus Verilog 13, Python 3 with NumPy,
-scikit-rf and matplotlib,
-the KLayout Python module with the kit's PCell library (from `$PDK_ROOT`), KLayout, Magic and Netgen
-(which `signoff` runs for DRC, LVS and extraction), GNU make, OpenROAD-flow-scripts in `$FLOW_HOME` with its
-OpenROAD and Yosys, and `signoff`. `.ci/run` installs make,
-NumPy and the KLayout module where they are missing and stops if one of the others is absent.
+Tools: ngspice 45 with its Icarus bridge (d_cosim, `ivlng`), Icarus Verilog 13, Python 3 with NumPy
+and scikit-rf (matplotlib for `make plots`), the KLayout Python module with the kit's PCell library
+(from `$PDK_ROOT`), KLayout, Magic and Netgen (which `signoff` runs for DRC, LVS and extraction),
+OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow` when it is unset) with its OpenROAD and Yosys,
+GNU make, and `signoff`. `.ci/run` installs make, NumPy, scikit-rf and the KLayout module where they
+are missing and stops if one of the others is absent. scikit-rf is the package that the specification
+names, and it is served.
 
 ## Blocks
 
@@ -295,15 +299,14 @@ counts once in reset and once after release, and the test prints `unknown_output
 `make logic` runs both through `tests/logic/run.sh`, and the command bench `logic` in
 `signoff/nukline.toml` runs the same script in its own folder. The script exits non-zero when a
 compile or a run fails or a figure is not printed exactly once. The rows logic_bench and logic_reset
-are judged at tt alone, because the logic does not depend on the transistor corner. On 2026-12-22,
-`signoff sim signoff/nukline.toml logic --corner tt --samples 0` (RTL under Icarus 13) gave
-failures = 0 and unknown_outputs = 0, with done on the 17th edge, 679 ns after reset release, in every
-case that completes. The bench also runs under Icarus 12.
+are judged at tt alone, because the logic does not depend on the transistor corner. In the CI run of
+2026-12-22 (RTL under Icarus 13) they gave failures = 0 and unknown_outputs = 0, with done on the
+17th edge, 679 ns after reset release, in every case that completes. The bench also runs under
+Icarus 12.
 
 The planted logic fault (`tests/faults/search_b_not_inverted.patch`) drops the inversion of search
-B's decision, so search B runs to one end of the range. A `signoff run --only faults` on a
-configuration holding only the logic bench and this fault found it caught by logic_bench, with 56
-failed checks.
+B's decision, so search B runs to one end of the range. In the same CI run it was caught by
+logic_bench, with 56 failed checks.
 
 ## Layout
 
@@ -413,17 +416,8 @@ M1.b of the kit's DRC. The seed is fixed, so a run repeats exactly. Port delays 
 the pin, ahead of the tree's insertion delay of 0.17 ns (fast) to 0.37 ns (slow), which is small
 against these slacks.
 
-`signoff sim signoff/nukline.toml flow --corner tt --samples 0` on 2026-12-22 gave the figures below,
-on the routed layout with the flow's extracted parasitics. The bench has no corners of its own, so
-signoff lists them at tt.
-
-| Figure | Limit | Result |
-|---|---|---|
-| Routing violations, detailed router and antenna | 0 | 0 |
-| Setup slack at slow (ns) | at least 0 | 7.751 |
-| Hold slack at slow (ns) | at least 0 | 0.326 |
-| Setup slack at fast (ns) | at least 0 | 8.956 |
-| Hold slack at fast (ns) | at least 0 | 0.110 |
+The flow's five figures are in the Results table, from the routed layout with the flow's extracted
+parasitics. The bench has no corners of its own, so signoff lists them at tt.
 
 The routed block has 202 standard cells and 3,097 um2 of cell area in its 9,435 um2 core, with 1,780
 fill cells beside them:
@@ -443,9 +437,11 @@ cores (`FLOW_CORES` sets the limit).
 
 ## CPU budget
 
-The whole of `.ci/run` on a clean clone, with an empty HOME, took 1238 s (20.6 minutes) of wall time and
-146 CPU-minutes of user time on 8 cores on 2026-12-22, and ended SIGNOFF PASS for the core, and SIGNOFF OPEN for the
-front end and the crossings with only the items of `signoff/pending` open. Most of it is the top bench:
-about 100 runs of 60 to 80 CPU-seconds each on the extracted core (30 samples and the bench-current
-runs at three corners), within the 3 CPU-minutes allowed for one run. The other benches take 3 to 12
-CPU-seconds a run, the trim bench about 2, and the core's DRC, LVS and extraction about 10 seconds.
+The whole of `.ci/run` on a clean clone, with `../shared` beside it and an empty HOME, took 1475 s
+(24.6 minutes) of wall time and 175 CPU-minutes of user time on 8 cores on 2026-12-22. It ended
+SIGNOFF PASS for the core, and SIGNOFF OPEN for the front end and the crossings with only the items of
+`signoff/pending` open. Most of it is the top bench: about 100 runs of 60 to 80 CPU-seconds each on the
+extracted core (30 samples and the bench-current runs at three corners), within the 3 CPU-minutes
+allowed for one run. The other benches take 3 to 12 CPU-seconds a run, the trim bench about 2, the
+model about 8 a corner, and the core's DRC, LVS and extraction about 10 seconds. The OpenROAD flow and
+its two timing runs take about 90 s of wall time on 4 cores.
