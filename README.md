@@ -432,8 +432,8 @@ fill cells beside them:
 Setup is set at both corners by the comparator's decision, which reaches the code registers through
 about 2.2 ns of logic at slow in the 10 ns of the low phase that the input delay leaves. Hold at fast
 sits at the 0.1 ns margin that the flow repairs to. The flow's own report with both corners loaded
-gives the same worst slack to within 2 ps. The flow and both timing runs take 88 s of wall time on 4
-cores (`FLOW_CORES` sets the limit).
+gives the same worst slack to within 2 ps. In the CI run the flow and both timing runs took 100 s on one
+core, which is what nproc reports inside signoff's run. `FLOW_CORES` caps the count, at 4 by default.
 
 ## CPU budget
 
@@ -444,4 +444,4 @@ SIGNOFF PASS for the core, and SIGNOFF OPEN for the front end and the crossings 
 extracted core (30 samples and the bench-current runs at three corners), within the 3 CPU-minutes
 allowed for one run. The other benches take 3 to 12 CPU-seconds a run, the trim bench about 2, the
 model about 8 a corner, and the core's DRC, LVS and extraction about 10 seconds. The OpenROAD flow and
-its two timing runs take about 90 s of wall time on 4 cores.
+its two timing runs took 100 s on one core.

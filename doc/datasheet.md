@@ -37,12 +37,12 @@ signals in the second table.
 | vdda | supply | 2.375 to 2.625 V | analog supply of the TIA pair, post-amplifier, comparator and bias |
 | vddd | supply | 1.08 to 1.32 V | logic supply, DAC switches, level shifters and the calibration logic |
 | vss | ground | | common ground and substrate |
-| in | input | analog | photodiode anode through the 3 nH coil; sits at about 0.88 V |
-| outp, outn | output | analog | differential output, about 1.34 V common mode at tt; drives 50 fF a side |
+| in | input | analog | photodiode anode, through the 3 nH coil, at about 0.88 V at tt |
+| outp, outn | output | analog | differential output, about 1.34 V common mode at tt, for 50 fF a side |
 | clk | input | vddd | 25 MHz clock, needed during calibration only |
-| rst_n | input | vddd | active-low reset; calibration starts when it is released |
+| rst_n | input | vddd | active-low reset, calibration starts at its release |
 | done | output | vddd | asserted 17 clock cycles after reset release once the code is loaded |
-| clip | output | vddd | asserted with done when a search ended at code 0 or 63, i.e. the offset is outside the DAC range |
+| clip | output | vddd | asserted with done when a search ended at code 0 or 63, so the offset may be outside the DAC range |
 
 | Internal signal | From, to | Function |
 |---|---|---|
@@ -115,8 +115,8 @@ not every block is drawn.
 | Group-delay variation | 100 MHz to 7 GHz | 10.6 (slow) | 20.3 | 31.8 (fast) | ps | stretch, at most 20 | extracted, ac |
 | TIA input resistance | 100 MHz | 86.4 (fast) | 104.2 | 122.7 (slow) | ohm | 85 to 115, project row, open | extracted, ac |
 | Input-referred noise | 10 MHz to 10 GHz | 1.15 (slow) | 1.28 | 1.40 (fast) | uA rms | at most 1.8 | extracted, noise |
-| TIA loop phase margin, signal half | worst crossing | 56.3 (fast) | 63.1 | 73.6 (slow) | deg | at least 50 | extracted, loop |
-| TIA loop phase margin, dummy half | worst crossing | 82.1 (fast) | 87.1 | 92.3 (slow) | deg | at least 50 | extracted, loop |
+| TIA loop phase margin, signal half | smallest over its 0 dB crossings | 56.3 (fast) | 63.1 | 73.6 (slow) | deg | at least 50 | extracted, loop |
+| TIA loop phase margin, dummy half | smallest over its 0 dB crossings | 82.1 (fast) | 87.1 | 92.3 (slow) | deg | at least 50 | extracted, loop |
 | Post-amplifier loop phase margin | differential | 94.4 (slow) | 98.6 | 101.3 (fast) | deg | at least 50 | extracted, loop |
 | Bias current after a supply ramp, over its operating point | 10 ns and 10 us ramps | 1.000 | 1.000 | 1.000 | | 0.95 to 1.05 | extracted, startup |
 | DAC step at the output | codes 0 and 63 | 1.99 (slow) | 2.17 | 2.34 (fast) | mV | | extracted, model bench |
@@ -130,12 +130,14 @@ The eye and power at tt are the run without mismatch. At slow and fast they are 
 30 mismatch samples, because the top bench runs there with samples only. The eye comes from a
 transient, in which ngspice's devices make no noise, so it is the opening before noise.
 
-The input resistance leaves the project's 85 to 115 ohm window at slow. It goes as RF/(1 + A0), and
-RF is rsil while the loop gain A0 is set by the headroom across RC, which cannot follow rsil's 2.8 to 1
-range over the corners. The design-failure notes give the analysis and three attempts. Where Rin is
-low, at fast, the ladder peaks by 2.1 dB and the group delay varies by 32 ps. Power reaches 52.6 mW at fast,
-above the 50 mW that the architecture budgets for the worst corner. The specification limits power at
-tt alone, where it is 40.3 mW.
+The input resistance leaves the project's 85 to 115 ohm window at slow. It goes as (RF + RLS)/(1 + A0).
+Holding it would need the loop gain A0 to follow rsil, so the voltage across RC would have to follow
+VT times RF over a 2.8 to 1 range, while the headroom across RC spans only 0.44 to 0.84 V. The
+design-failure notes give the analysis and three attempts. Where Rin is
+low, at fast, the ladder peaks by 2.1 dB and the group delay varies by 32 ps.
+
+Power reaches 52.6 mW at fast, above the 50 mW that the architecture budgets for the worst corner.
+The specification limits power at tt alone, where it is 40.3 mW.
 
 ## Offset before and after trim
 
@@ -248,8 +250,8 @@ The model's eye is the pulse response of Zt(f) superposed over the repeated PRBS
 10 Gb/s and 60 uA peak to peak, sampled at its best phase with the threshold at the mean. From that
 opening we take 2 x 7.03 sigma of output noise for a 1e-12 error rate and give the rest as a share of
 the peak-to-peak swing. The noise is integrated over the whole sweep, to 29 GHz, because the decision
-circuit sees all of it. At fast this leaves 48.6 %, short of the 50 % stretch goal. Over the noise
-row's band alone (10 MHz to 10 GHz) it would be about 66 %.
+circuit sees all of it. At fast this leaves 48.6 %, short of the 50 % stretch goal, and at fast_cold
+49.7 %.
 
 ## Calibration logic
 
