@@ -265,3 +265,21 @@ core simulated extracted, the netlist change alone left the drawn CF in place, a
 refused a netlist without CF because its capacitor table still placed it. The patch now drops CF from
 the netlist and from the table, and the fault remakes the layout in its copy. Without CF the extracted
 loop margin is 31, 45 and 23 degrees at tt, slow and fast.
+
+Model and logic testbench
+-------------------------
+
+These entries come from building the model and the calibration logic's testbench on 2026-12-22, with
+``signoff sim signoff/nukline.toml model`` on the extracted core and the testbench under Icarus.
+
+**Model noise low by 8 %.** The first noise model took the amplifier's en and in from two block runs,
+input open and input shorted, and added them as if they were independent. It gave 1.18 uA at tt against
+1.28 uA from the chain on transistors, because en and in of a shunt-feedback TIA are strongly
+correlated (both come largely from Q1 and RF). Two more noise runs, with 100 ohm and with 150 fF as
+the source, give the correlation as well, and the model now agrees with the chain to 0.2 % at every
+corner.
+
+**Unknown test on a concatenation.** Icarus's ``$isunknown`` reported a concatenation of the logic's
+outputs as unknown while every bit was known, so the first reset test counted outputs that were not
+there. The test now uses a reduction XOR compared with x, which Icarus 12 and 13 both evaluate
+correctly.
