@@ -279,7 +279,7 @@ correlated (both come largely from Q1 and RF). Two more noise runs, with 100 ohm
 the source, give the correlation as well, and the model now agrees with the chain to 0.2 % at every
 corner.
 
-**Unknown test on a concatenation.** Icarus's ``$isunknown`` reported a concatenation of the logic's
-outputs as unknown while every bit was known, so the first reset test counted outputs that were not
-there. The test now uses a reduction XOR compared with x, which Icarus 12 and 13 both evaluate
-correctly.
+**Unknown test on a concatenation.** The testbench's front-end model gives an unknown decision when
+the code or swap it sees is x or z. Icarus's ``$isunknown`` reported the concatenation of code and swap
+as unknown while every bit was known. The model now tests it with a reduction XOR compared with x,
+which Icarus 12 and 13 both evaluate as expected.
