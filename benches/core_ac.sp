@@ -3,6 +3,7 @@ Nukline core_ac: transimpedance of the core alone
 .include ../circuits/bias.sp
 .include ../circuits/coil.sp
 .include ../circuits/dac.sp
+.include ../circuits/comparator.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include photodiode.sp
 
@@ -27,6 +28,11 @@ Rcode3 code3 0 100
 Rcode2 code2 0 100
 Rcode1 code1 0 100
 Rcode0 code0 0 100
+
+* Comparator on the outputs, idle as after calibration
+Xcomparator vdda vddd 0 outp outn clk swap cmp comparator
+Rclk clk 0 100
+Rswap swap 0 100
 
 * Limiting amplifier load
 Cloadp outp 0 50f

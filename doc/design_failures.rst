@@ -260,6 +260,11 @@ separate devices either way, so the schematic figure is the design figure, and t
 upper bound. The trim rows are met on the extracted core regardless (trim reach at least 18.9 mV, residual
 at most 2.03 mV, in the CI run of 2026-12-22). This stays listed in ``signoff/pending`` as a limit of the tool.
 
+**Core bench without the comparator.** The core_ac bench loaded the outputs with the 50 fF of the
+limiting amplifier alone, while the chain also hangs the comparator's swap gates on them. Its
+transimpedance at fast read 63.511 dBohm against 63.507 in the ac bench. The bench now carries the
+comparator, idle as after calibration, and gives the ac bench's figure at every corner.
+
 **Planted CF fault on a drawn core.** The fault that drops CF from the TIA was a netlist patch. With the
 core simulated extracted, the netlist change alone left the drawn CF in place, and the layout script
 refused a netlist without CF because its capacitor table still placed it. The patch now drops CF from

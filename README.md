@@ -355,7 +355,7 @@ the input, whose padding absorbs it.
 
 `signoff/core.toml` checks the drawn core alone, with `benches/core_ac.sp` as its one row. That bench
 drives the extracted core from the photodiode model and the coil, with its loops closed, the real bias
-block and offset DAC at code 32, and 50 fF on each output. It also plants a layout
+block and offset DAC at code 32, the idle comparator and 50 fF on each output. It also plants a layout
 fault (`tests/faults/follower_base_on_neighbour.patch`), a base stub of a dummy follower unit that lands
 on the signal unit beside it. The core is 167.1 x 166.2 um, and `signoff run signoff/core.toml` in the
 CI run of 2026-12-22 (see CPU budget) gave SIGNOFF PASS with these results:
