@@ -139,7 +139,8 @@ column are from the CI run of 2026-12-22 on the extracted core unless they say s
      - The core had no port at x, so a model would fall back on schematic blocks while the chain's AC is
        extracted, and 10 % of extraction loss alone would fail bw_error_pct.
      - x of each half is a core pin (xsig, xdum), labelled in the layout.
-     - Row model_bw, once the model is built (listed in ``signoff/pending``).
+     - Row model_bw, met at every corner and crossing in the CI run of 2026-12-22: the model's blocks
+       are AC runs of the extracted core probed at in, xsig and xdum.
    * - 12
      - Unit transistors on x eat the TIA loop's margin.
      - high
@@ -177,7 +178,8 @@ column are from the CI run of 2026-12-22 on the extracted core unless they say s
      - offset_trimmed_mv and offset_untrimmed_mv are magnitudes (the signed untrimmed offset is printed
        under its own name). The model's bw_error_pct must be a magnitude too.
      - Rows offset_trimmed and offset_trimmed_30; the bench-current runs give offsets of both signs.
-       The model is not built yet.
+       The model prints bw_error_pct as a magnitude, and row model_bw catches the planted coil fault
+       at 43 to 109 % in the CI run of 2026-12-22.
    * - 17
      - A dead or undersized offset DAC passes every calibration row.
      - high

@@ -225,7 +225,7 @@ names, and it is served.
 
 ## Blocks
 
-| Block | File | Ports | Current at tt |
+| Block | File | Ports | Design current at tt |
 |---|---|---|---|
 | TIA half (signal and dummy) | circuits/tia.sp | vdda vss in fb out x vcas vbn | 4.7 mA each |
 | Cherry-Hooper post-amplifier | circuits/postamp.sp | vdda vss inp inn outp outn fbp fbn vbn | 6.0 mA |
@@ -237,7 +237,8 @@ names, and it is served.
 | Analog top | circuits/afe.sp | vdda vddd vss in outp outn clk code5..code0 swap cmp_en cmp | |
 | Calibration logic | rtl/cal_logic.sv | clk rst_n cmp code[5:0] swap cmp_en done clip | |
 
-The analog top joins each loop's break ports (`afe`), and also exists with them open (`afe_open`) for the
+The currents are those each block is sized for. The dc bench (`make dc`, schematic, tt, 2026-12-22)
+gives 16.0 mA from vdda in all. The analog top joins each loop's break ports (`afe`), and also exists with them open (`afe_open`) for the
 loop bench. Kit standard cells on vddd buffer every logic signal between the logic and the analog
 blocks. The benches are in `benches/`, with the photodiode model (150 fF, 10 ohm, 10 nA dark current)
 and the generated PRBS7 drive. `measure/` holds the eye, bit-error and phase-margin measurements that
@@ -366,7 +367,7 @@ CI run of 2026-12-22 (see CPU budget) gave SIGNOFF PASS with these results:
 | Differential transimpedance at 100 MHz, extracted (dBohm, at least 60) | 64.28 | 64.98 | 63.51 |
 | Planted layout fault | caught by LVS (xsig and xdum shorted) | | |
 
-The extracted wiring is 724 fF in total. On the nodes that set the bandwidth and the loop margins it
+In the CI run of 2026-12-22 the extraction gave 724 fF of wiring in total. On the nodes that set the bandwidth and the loop margins it
 is as follows. The figures count the kit cells' own terminal metal and the coupling inside a cell. On x
 the cells alone give about 3.6 fF (1.15 fF on the cascode's collector, 0.28 fF on each of the eight unit
 bases and 0.2 fF on RC's pin), and on col about 3.2 fF, so the wires we draw add about 5.5 fF on x and
