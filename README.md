@@ -440,7 +440,7 @@ core, which is what nproc reports inside signoff's run. `FLOW_CORES` caps the co
 
 The whole of `.ci/run` on a clean clone, with an empty HOME, took 1503 s (25.1 minutes) of wall time
 on 8 cores in the CI run of 2026-12-22. The run before it, whose figures were the same but for core_ac
-in the fourth digit, took 1475 s and 175 CPU-minutes of user time. Each ended
+in the third decimal, took 1475 s and 175 CPU-minutes of user time. Each ended
 SIGNOFF PASS for the core, and SIGNOFF OPEN for the front end and the crossings with only the items of
 `signoff/pending` open. Most of it is the top bench: about 100 runs of 60 to 80 CPU-seconds each on the
 extracted core (30 samples and the bench-current runs at three corners), within the 3 CPU-minutes
