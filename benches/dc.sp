@@ -12,12 +12,15 @@ Xpd vdda anode drive photodiode
 Xcoil anode in coil
 
 * Front end, code 32, comparator idle
-Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmpen cmp afe
+Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmpen cmp restore_en rssi afe
 .include logic_code32.inc
 
 * Limiting amplifier load
 Cloadp outp 0 50f
 Cloadn outn 0 50f
+
+* Signal-strength load
+Rrssi rssi 0 10k
 
 .control
 set num_threads=1

@@ -12,13 +12,16 @@ Xpd vdda anode drive photodiode
 Xcoil anode in coil
 
 * Front end with its loops open, code 32, comparator idle
-Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmpen cmp
+Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmpen cmp restore_en rssi
 + fbsig outsig fbdum outdum fbp fbn afe_open
 .include logic_code32.inc
 
 * Limiting amplifier load
 Cloadp outp 0 50f
 Cloadn outn 0 50f
+
+* Signal-strength load
+Rrssi rssi 0 10k
 
 * Probes, one voltage and one current injection at each break
 Vprobesig fbsig outsig dc 0 ac 0

@@ -109,17 +109,21 @@ Xpd vdda anode drive photodiode
 Xcoil anode in coil
 
 * Front end, comparator idle
-Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmpen cmp afe
+Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmpen cmp restore_en rssi afe
 
 * Code bits
 {chr(10).join(bits)}
 Rswap swap 0 100
 Rcmpen cmpen 0 100
 Rclk clk 0 100
+Rrestore restore_en 0 100
 
 * Limiting amplifier load
 Cloadp outp 0 50f
 Cloadn outn 0 50f
+
+* Signal-strength load
+Rrssi rssi 0 10k
 
 .control
 set num_threads=1

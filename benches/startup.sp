@@ -17,9 +17,10 @@ Xcoil anode in coil
 
 * Receiver as the logic holds it in reset
 * code5 follows the vddd ramp, so the DAC sits at code 32 throughout.
-Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmp_en cmp afe
+Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmp_en cmp restore_en rssi afe
 Cloadp outp 0 50f
 Cloadn outn 0 50f
+Rrssi rssi 0 10k
 Rcode5 vddd code5 100
 Rcode4 code4 0 100
 Rcode3 code3 0 100
@@ -29,6 +30,7 @@ Rcode0 code0 0 100
 Rswap swap 0 100
 Rcmp_en cmp_en 0 100
 Rclk clk 0 100
+Rrestore restore_en 0 100
 Ccmp cmp 0 5f
 
 .option method=gear reltol=1e-4

@@ -17,10 +17,12 @@ Xcoil anode in coil
 .param ibench=0
 Ibench 0 in dc {ibench}
 
-* Receiver, loaded by the next stage's 50 fF a side
-Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmp_en cmp afe
+* Receiver, loaded by the next stage's 50 fF a side and rssi by 10 kohm
+Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmp_en cmp restore_en rssi afe
 Cloadp outp 0 50f
 Cloadn outn 0 50f
+Rrssi rssi 0 10k
+Rrestore restore_en 0 100
 
 * Bench clock and reset
 * The clock rises at 10 ns and every 40 ns after, so no edge meets the reset release at 500 ns.

@@ -7,7 +7,7 @@
 
 * Loops open at the core's break ports, for the loop bench
 .subckt afe_open vdda vddd vss in outp outn clk code5 code4 code3 code2 code1 code0 swap cmp_en cmp
-+ fbsig outsig fbdum outdum fbp fbn
++ restore_en rssi fbsig outsig fbdum outdum fbp fbn
 Xcore vdda vss in ind outp outn fbsig outsig xsig fbdum outdum xdum fbp fbn vcas vbn core
 Xbias vdda vss vbn vcas idac bias
 Xdac vddd vss in ind bcode5 bcode4 bcode3 bcode2 bcode1 bcode0 idac dac
@@ -23,6 +23,7 @@ Xbufcode1 bcode1 code1 vddd vss sg13g2_buf_1
 Xbufcode0 bcode0 code0 vddd vss sg13g2_buf_1
 Xbufswap bswap swap vddd vss sg13g2_buf_1
 Xbufcmp cmp cmpraw vddd vss sg13g2_buf_1
+Xbufrestore brestore_en restore_en vddd vss sg13g2_buf_1
 
 * Comparator clock
 * The comparator evaluates while its clock is high, so it fires on the falling edge of clk.
@@ -32,6 +33,7 @@ Xgateclk cmpclk clkb cmp_en vddd vss sg13g2_and2_1
 
 * Loops closed
 .subckt afe vdda vddd vss in outp outn clk code5 code4 code3 code2 code1 code0 swap cmp_en cmp
++ restore_en rssi
 Xtop vdda vddd vss in outp outn clk code5 code4 code3 code2 code1 code0 swap cmp_en cmp
-+ outsig outsig outdum outdum outp outn afe_open
++ restore_en rssi outsig outsig outdum outdum outp outn afe_open
 .ends afe

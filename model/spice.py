@@ -112,10 +112,11 @@ def preamble(title, environment, photodiode=False):
 def receiver(code32=True):
     """The analog top at code 32 with the comparator idle, loaded by the next stage's 50 fF a side."""
     lines = ["", "* Front end, comparator idle",
-             "Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmpen cmp afe"]
+             "Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmpen cmp restore_en rssi afe"]
     if code32:
         lines.append(f".include {os.path.join(BENCHES, 'logic_code32.inc')}")
-    lines += ["", "* Limiting amplifier load", "Cloadp outp 0 50f", "Cloadn outn 0 50f"]
+    lines += ["", "* Limiting amplifier load", "Cloadp outp 0 50f", "Cloadn outn 0 50f",
+              "", "* Signal-strength load", "Rrssi rssi 0 10k"]
     return lines
 
 
@@ -192,7 +193,7 @@ def offsets_deck(environment):
               "Xcoil anode in coil"]
     lines += receiver(code32=False)
     lines += ["", "* Logic held still, the code set by altering its levels",
-              "Rswap swap 0 100", "Rcmpen cmpen 0 100", "Rclk clk 0 100"]
+              "Rswap swap 0 100", "Rcmpen cmpen 0 100", "Rclk clk 0 100", "Rrestore restore_en 0 100"]
     for bit in range(5, -1, -1):
         lines += [f"Vcode{bit} level{bit} 0 0", f"Rcode{bit} level{bit} code{bit} 100"]
     # A logic one is the level of the vddd supply.
