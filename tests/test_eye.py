@@ -7,7 +7,7 @@ import numpy as np
 
 from measure import eye
 from measure.common import MeasureError, read_columns
-from measure.prbs import densify, drive_pwl, prbs7
+from measure.prbs import balanced_levels, densify, drive_pwl, prbs7
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 START = 1.3e-6
@@ -58,6 +58,31 @@ class Prbs(unittest.TestCase):
         probe = np.linspace(START - 1e-9, START + 22 * BIT, 4001)
         self.assertTrue(np.allclose(np.interp(probe, *dense.T), np.interp(probe, *sparse.T)))
         self.assertEqual(dense[1, 0], START)
+
+    def test_balanced_levels(self):
+        bits = prbs7(127)
+        high, low = balanced_levels(bits, 60.0)
+        self.assertAlmostEqual(high - low, 60.0)
+        self.assertAlmostEqual(64 * high + 63 * low, 0.0, places=9)
+        self.assertAlmostEqual(high, 60.0 * 63 / 127)
+        with self.assertRaises(ValueError):
+            balanced_levels([1, 1, 1], 60.0)
+
+    def test_balanced_drive_rests_at_zero(self):
+        points = drive_pwl([1, 0, 0], START, BIT, 20e-12, 2.0, -1.0)
+        self.assertEqual(points[0][1], 0.0)
+        self.assertIn((START + 20e-12, 2.0), points)
+        self.assertIn((START + BIT + 20e-12, -1.0), points)
+        self.assertEqual(points[-1], (START + 3 * BIT + 20e-12, 0.0))
+
+    def test_committed_balanced_pattern_is_generated(self):
+        from measure import prbs
+        committed = os.path.join(os.path.dirname(CASES), "..", "benches", "prbs7_balanced.inc")
+        with unittest.mock.patch("builtins.print") as printed:
+            prbs.main(["--balanced", "--high", "1", "--start", "0.5e-9", "--source", "Vpattern pattern 0"])
+        lines = [call.args[0] for call in printed.call_args_list]
+        with open(committed) as handle:
+            self.assertEqual(handle.read().splitlines(), lines)
 
     def test_committed_drive_is_generated(self):
         from measure import prbs
@@ -123,6 +148,27 @@ class Eye(unittest.TestCase):
         _, opening, errors, _ = eye.measure(time, volts, self.bits, START, BIT, 500e-12)
         self.assertEqual(errors, 1)
         self.assertLess(opening, 0)
+
+    def test_fixed_threshold_known_answer(self):
+        time, volts = received(self.bits, 0.05, -0.03)
+        _, opening, errors, threshold = eye.measure(time, volts, self.bits, START, BIT, 500e-12, threshold=0.0)
+        self.assertEqual((errors, threshold), (0, 0.0))
+        self.assertAlmostEqual(opening, 0.06, delta=5e-4)
+        _, opening, errors, _ = eye.measure(time, volts, self.bits, START, BIT, 500e-12, threshold=0.01)
+        self.assertAlmostEqual(opening, 0.08, delta=5e-4)
+
+    def test_mean_above_zero_fails_at_zero(self):
+        time, volts = received(self.bits, 0.105, 0.01)
+        _, opening, errors, _ = eye.measure(time, volts, self.bits, START, BIT, 500e-12)
+        self.assertEqual(errors, 0)
+        _, opening, errors, _ = eye.measure(time, volts, self.bits, START, BIT, 500e-12, threshold=0.0)
+        self.assertEqual(errors, 63)
+        self.assertAlmostEqual(opening, -0.02, delta=5e-4)
+
+    def test_threshold_not_a_number_fails(self):
+        time, volts = received(self.bits, 0.05, -0.05)
+        with self.assertRaisesRegex(MeasureError, "not a number"):
+            eye.measure(time, volts, self.bits, START, BIT, 500e-12, threshold=float("nan"))
 
     def test_short_waveform_fails(self):
         time, volts = received(self.bits, 0.05, -0.05)
