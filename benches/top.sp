@@ -22,7 +22,6 @@ Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmp_e
 Cloadp outp 0 50f
 Cloadn outn 0 50f
 Rrssi rssi 0 10k
-Rrestore restore_en 0 100
 
 * Bench clock and reset
 * The clock rises at 10 ns and every 40 ns after, so no edge meets the reset release at 500 ns.
@@ -32,13 +31,13 @@ Vreset resetsource 0 PWL(0 0 500n 0 500.1n {vddd})
 Rreset resetsource rst_n 50
 
 * Calibration logic
-Xlogic vddd clk rst_n cmp code5 code4 code3 code2 code1 code0 swap cmp_en done clip cal_logic_cosim
+Xlogic vddd clk rst_n cmp code5 code4 code3 code2 code1 code0 swap cmp_en done clip restore_en cal_logic_cosim
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(outp) v(outn) v(vdda) v(vddd) v(done) v(clip) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ i(vdda) i(vddd)
+save v(outp) v(outn) v(vdda) v(vddd) v(done) v(clip) v(restore_en) v(code5) v(code4) v(code3) v(code2) v(code1)
++ v(code0) i(vdda) i(vddd)
 tran 5p 1.3145u 0 500p
 
 * Offsets, before reset release (code 32) and after calibration

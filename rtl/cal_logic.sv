@@ -5,6 +5,8 @@
 // straight and a second one with them swapped and the decision inverted, then loads the rounded-up mean of
 // the two codes, so that the comparator's own offset cancels. Each trial code is applied on a rising clock
 // edge, the comparator fires on the falling edge and its decision is read on the next rising edge.
+// restore_en rises with done, so the restore loop stays cleared through reset, calibration and a failed
+// calibration.
 module cal_logic (
     input  logic       clk,
     input  logic       rst_n,
@@ -13,7 +15,8 @@ module cal_logic (
     output logic       swap,
     output logic       cmp_en,
     output logic       done,
-    output logic       clip
+    output logic       clip,
+    output logic       restore_en
 );
 
   localparam logic [5:0] MID_SCALE = 6'd32;
@@ -44,7 +47,7 @@ module cal_logic (
 
   // Decision as read on this edge
   // A decision that reads x or z fails the calibration. The code then returns to mid-scale, swap and cmp_en
-  // drop and done stays low until the next reset. In hardware the check is always true.
+  // drop and done and restore_en stay low until the next reset. In hardware the check is always true.
   logic decision_known;
   logic keep;
   logic [5:0] resolved;
@@ -66,6 +69,7 @@ module cal_logic (
       cmp_en <= 1'b0;
       done   <= 1'b0;
       clip   <= 1'b0;
+      restore_en <= 1'b0;
     end else begin
       case (state)
         IDLE: begin
@@ -95,6 +99,7 @@ module cal_logic (
               swap   <= 1'b0;
               cmp_en <= 1'b0;
               done   <= 1'b1;
+              restore_en <= 1'b1;
             end
           end else begin
             code  <= resolved | (trial >> 1);

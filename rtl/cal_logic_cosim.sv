@@ -2,8 +2,8 @@
 
 // Calibration logic with one input and one output vector for d_cosim
 module cal_logic_cosim (
-    input  logic [2:0] inputs,   // {clk, rst_n, cmp}
-    output logic [9:0] outputs   // {code[5:0], swap, cmp_en, done, clip}
+    input  logic [2:0]  inputs,   // {clk, rst_n, cmp}
+    output logic [10:0] outputs  // {code[5:0], swap, cmp_en, done, clip, restore_en}
 );
 
   logic clk;
@@ -16,14 +16,15 @@ module cal_logic_cosim (
   always @(inputs[1]) if (inputs[1] === 1'b0 || inputs[1] === 1'b1) rst_n = inputs[1];
 
   cal_logic logic_core (
-      .clk   (clk),
-      .rst_n (rst_n),
-      .cmp   (inputs[0]),
-      .code  (outputs[9:4]),
-      .swap  (outputs[3]),
-      .cmp_en(outputs[2]),
-      .done  (outputs[1]),
-      .clip  (outputs[0])
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .cmp       (inputs[0]),
+      .code      (outputs[10:5]),
+      .swap      (outputs[4]),
+      .cmp_en    (outputs[3]),
+      .done      (outputs[2]),
+      .clip      (outputs[1]),
+      .restore_en(outputs[0])
   );
 
 endmodule

@@ -13,16 +13,18 @@ module cal_logic_reset_tb;
   logic       cmp_en;
   logic       done;
   logic       clip;
+  logic       restore_en;
 
   cal_logic dut (
-      .clk   (clk),
-      .rst_n (rst_n),
-      .cmp   (cmp),
-      .code  (code),
-      .swap  (swap),
-      .cmp_en(cmp_en),
-      .done  (done),
-      .clip  (clip)
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .cmp       (cmp),
+      .code      (code),
+      .swap      (swap),
+      .cmp_en    (cmp_en),
+      .done      (done),
+      .clip      (clip),
+      .restore_en(restore_en)
   );
 
   // The model's latch reads x until the comparator first fires.
@@ -41,22 +43,23 @@ module cal_logic_reset_tb;
   initial rst_n = 1'b0;
 
   // Unknown output bits, each counted once in each phase
-  localparam int BITS = 10;
+  localparam int BITS = 11;
 
   logic [BITS-1:0] outputs;
   bit              watching;
   integer          phase;
   bit              unknown_seen[2][BITS];
 
-  assign outputs = {code, swap, cmp_en, done, clip};
+  assign outputs = {code, swap, cmp_en, done, clip, restore_en};
 
   function automatic string bit_name(input int index);
-    if (index >= 4) return $sformatf("code[%0d]", index - 4);
+    if (index >= 5) return $sformatf("code[%0d]", index - 5);
     case (index)
-      3: return "swap";
-      2: return "cmp_en";
-      1: return "done";
-      default: return "clip";
+      4: return "swap";
+      3: return "cmp_en";
+      2: return "done";
+      1: return "clip";
+      default: return "restore_en";
     endcase
   endfunction
 
@@ -94,7 +97,7 @@ module cal_logic_reset_tb;
     phase = 1;
     rst_n = 1'b1;
     repeat (25) @(posedge clk);
-    $display("first calibration: done %b, code %0d, clip %b", done, code, clip);
+    $display("first calibration: done %b, restore_en %b, code %0d, clip %b", done, restore_en, code, clip);
 
     // Short reset with the comparator's latch unknown again, release, and reset in the middle of search A
     #1;
@@ -118,7 +121,7 @@ module cal_logic_reset_tb;
     phase = 1;
     rst_n = 1'b1;
     repeat (25) @(posedge clk);
-    $display("second calibration: done %b, code %0d, clip %b", done, code, clip);
+    $display("second calibration: done %b, restore_en %b, code %0d, clip %b", done, restore_en, code, clip);
 
     unknown_outputs = 0;
     foreach (unknown_seen[phase_index, index]) if (unknown_seen[phase_index][index]) unknown_outputs++;

@@ -17,16 +17,18 @@ module cal_logic_tb;
   logic       cmp_en;
   logic       done;
   logic       clip;
+  logic       restore_en;
 
   cal_logic dut (
-      .clk   (clk),
-      .rst_n (rst_n),
-      .cmp   (cmp),
-      .code  (code),
-      .swap  (swap),
-      .cmp_en(cmp_en),
-      .done  (done),
-      .clip  (clip)
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .cmp       (cmp),
+      .code      (code),
+      .swap      (swap),
+      .cmp_en    (cmp_en),
+      .done      (done),
+      .clip      (clip),
+      .restore_en(restore_en)
   );
 
   front_end model (
@@ -41,9 +43,11 @@ module cal_logic_tb;
   initial clk = 1'b0;
   always #(PERIOD_NS / 2.0) clk = ~clk;
 
-  // Edges and done since reset release
+  // Edges, done and restore_en since reset release
   integer edges;
   integer done_edge;
+  integer restore_edge;
+  integer restore_rises;
   real    release_ns;
   real    done_ns;
 
@@ -54,6 +58,12 @@ module cal_logic_tb;
       done_edge = edges;
       done_ns = $realtime;
     end
+  end
+
+  // Every rise is counted, so that a pulse between two samples is seen.
+  always @(posedge restore_en) begin
+    restore_rises = restore_rises + 1;
+    if (restore_edge < 0) restore_edge = edges;
   end
 
   // Failures
@@ -95,18 +105,26 @@ module cal_logic_tb;
   // Reset is released 1 ns after a rising edge, so that the edges up to done take the longest time.
   task automatic run_case(input string case_name, input int expected_code, input bit expected_clip,
                           input bit expected_done);
+    bit restore_early;
+
     rst_n = 1'b0;
     repeat (3) @(posedge clk);
     #1;
+    check(case_name, restore_en === 1'b0, $sformatf("restore_en %b in reset", restore_en));
     edges = 0;
     done_edge = -1;
+    restore_edge = -1;
+    restore_rises = 0;
     release_ns = $realtime;
     rst_n = 1'b1;
 
+    restore_early = 1'b0;
     while (edges < CAL_CYCLES + 23 && done !== 1'b1) begin
       @(posedge clk);
       #1;
+      if (done !== 1'b1 && restore_en !== 1'b0) restore_early = 1'b1;
     end
+    check(case_name, !restore_early, "restore_en was not low on every edge before done");
 
     if (!expected_done) check_failed(case_name, expected_code, expected_clip);
     else check_finished(case_name, expected_code, expected_clip);
@@ -119,7 +137,10 @@ module cal_logic_tb;
     check(case_name, clip === expected_clip, $sformatf("clip %b, expected %b", clip, expected_clip));
     check(case_name, swap === 1'b0, $sformatf("swap %b after a failed calibration", swap));
     check(case_name, cmp_en === 1'b0, $sformatf("cmp_en %b after a failed calibration", cmp_en));
-    $display("case %s: failed calibration, code %0d, clip %b, done %b", case_name, code, clip, done);
+    check(case_name, restore_en === 1'b0 && restore_rises == 0,
+          $sformatf("restore_en %b, %0d rises, after a failed calibration", restore_en, restore_rises));
+    $display("case %s: failed calibration, code %0d, clip %b, done %b, restore_en %b", case_name, code, clip,
+             done, restore_en);
   endtask
 
   task automatic check_finished(input string case_name, input int expected_code, input bit expected_clip);
@@ -138,6 +159,7 @@ module cal_logic_tb;
                       CAL_TIME_NS));
       check(case_name, swap === 1'b0, $sformatf("swap %b when done", swap));
       check(case_name, cmp_en === 1'b0, $sformatf("cmp_en %b when done", cmp_en));
+      check(case_name, restore_en === 1'b1, $sformatf("restore_en %b when done", restore_en));
 
       // Hold after done
       final_code = code;
@@ -145,12 +167,16 @@ module cal_logic_tb;
       repeat (5) begin
         @(posedge clk);
         #1;
-        if (done !== 1'b1 || code !== final_code || swap !== 1'b0 || cmp_en !== 1'b0) moved = 1'b1;
+        if (done !== 1'b1 || code !== final_code || swap !== 1'b0 || cmp_en !== 1'b0 || restore_en !== 1'b1)
+          moved = 1'b1;
       end
-      check(case_name, !moved, "code, done, swap or cmp_en moved after done");
+      check(case_name, !moved, "code, done, swap, cmp_en or restore_en moved after done");
+      check(case_name, restore_rises == 1 && restore_edge == done_edge,
+            $sformatf("restore_en rise count %0d, first on edge %0d, expected 1 on done's edge %0d",
+                      restore_rises, restore_edge, done_edge));
 
-      $display("case %s: code %0d, clip %b, done on edge %0d, %.1f ns after reset release", case_name, code,
-               clip, done_edge, done_ns - release_ns);
+      $display("case %s: code %0d, clip %b, done on edge %0d, %.1f ns after reset release, restore_en on edge %0d",
+               case_name, code, clip, done_edge, done_ns - release_ns, restore_edge);
     end
   endtask
 

@@ -235,7 +235,7 @@ names, and it is served.
 | Beta-multiplier bias | circuits/bias.sp | vdda vss vbn vcas idac | 0.45 mA |
 | Input coil, lumped | circuits/coil.sp | a b | |
 | Analog top | circuits/afe.sp | vdda vddd vss in outp outn clk code5..code0 swap cmp_en cmp | |
-| Calibration logic | rtl/cal_logic.sv | clk rst_n cmp code[5:0] swap cmp_en done clip | |
+| Calibration logic | rtl/cal_logic.sv | clk rst_n cmp code[5:0] swap cmp_en done clip restore_en | |
 
 The currents are those each block is sized for. The dc bench (`make dc`, schematic, tt, 2026-12-22)
 gives 16.0 mA from vdda in all. The analog top joins each loop's break ports (`afe`), and also exists with them open (`afe_open`) for the
@@ -253,6 +253,10 @@ the comparator's own offset cancels. Done rises on the 17th rising clock edge af
 clip is raised when either search ended at code 0 or 63. A decision that the logic reads as x or z
 fails the calibration: the code returns to 32, swap and cmp_en drop and done stays low.
 
+restore_en lets the restore loop run. It is a register that rises on the same edge as done, so it is
+low in reset, through both searches and after a failed calibration, which keeps the loop cleared while
+the code is searched.
+
 The testbench (`tests/logic/cal_logic_tb.sv`) runs the RTL as it stands against a behavioural front
 end (`tests/logic/front_end.sv`). At code k the output is the offset less (2k - 63)/2 DAC steps, and
 each bit carries its own weight, so a case can give the DAC some nonlinearity. The comparator sees the
@@ -264,7 +268,9 @@ until the next firing. Until its first firing the latch reads x.
 Each case resets the logic and releases reset 1 ns after a rising edge, which makes the calibration
 as long as it can be. The bench then checks the code, clip and done, that done rose on exactly the 17th rising
 edge and within 680 ns, that swap and cmp_en are low with done, and that none of them moves in the five
-cycles after. It prints a line for every failed check and `failures = N` at the end.
+cycles after. restore_en must read low in reset and at every edge before done, rise exactly once, on the
+edge that raises done, stay high in those five cycles, and never rise in a failed calibration. The bench
+prints a line for every failed check and `failures = N` at the end.
 
 The known cases are in `tests/cases/cal_logic_cases.txt`, each with its answer worked out above it
 from the ideal search. The bench also runs its own reference search (the plain bit-by-bit form, on the
@@ -291,11 +297,11 @@ and every bit weight off by up to 0.5 %, and these are checked against the refer
 | unknown_in_search_b | 10.3 | 0.9 | x on the third decision of search B | 32 | 0 | 0 |
 | undriven_last_decision | 10.3 | 0.9 | z on the last decision of search B | 32 | 0 | 0 |
 
-The reset test (`tests/logic/cal_logic_reset_tb.sv`) holds reset from time 0 with the clock running
-and the comparator's decision unknown, releases it for a whole calibration, resets briefly, and then
-resets once more in the middle of search A. From the first rising edge on, every output bit (code,
-swap, cmp_en, done, clip) is watched on every change and every falling edge. A bit that reads x or z
-counts once in reset and once after release, and the test prints `unknown_outputs = N`.
+The reset test (`tests/logic/cal_logic_reset_tb.sv`) holds reset from time 0 with the clock running and
+the comparator's decision unknown, releases it for a whole calibration, resets briefly, and then resets
+once more in the middle of search A. From the first rising edge on, every output bit (code, swap,
+cmp_en, done, clip, restore_en) is watched on every change and every falling edge. A bit that reads x or
+z counts once in reset and once after release, and the test prints `unknown_outputs = N`.
 
 `make logic` runs both through `tests/logic/run.sh`, and the command bench `logic` in
 `signoff/nukline.toml` runs the same script in its own folder. The script exits non-zero when a
@@ -417,24 +423,31 @@ M1.b of the kit's DRC. The seed is fixed, so a run repeats exactly. Port delays 
 the pin, ahead of the tree's insertion delay of 0.17 ns (fast) to 0.37 ns (slow), which is small
 against these slacks.
 
-The flow's five figures are in the Results table, from the routed layout with the flow's extracted
-parasitics. The bench has no corners of its own, so signoff lists them at tt.
+The flow's five figures in the Results table come from the CI run, from the routed layout with the
+flow's extracted parasitics. The bench has no corners of its own, so signoff lists them at tt. That run
+routed the logic before it had restore_en.
 
-The routed block has 202 standard cells and 3,097 um2 of cell area in its 9,435 um2 core, with 1,780
-fill cells beside them:
+The figures below come from a run of `make flow` on 2026-12-22, outside CI, on the logic with
+restore_en. It gave 0 routing violations, setup and hold slacks of 7.7470 and 0.3045 ns at slow and
+of 8.9536 and 0.0998 ns at fast. The routed block has 203 standard cells and 3,095 um2 of cell area in its
+9,435 um2 core, with 1,780 fill cells beside them:
 
 | Cells | Count |
 |---|---|
 | Flip-flops | 29 |
 | Gates and inverters | 137 |
-| Buffers that the flow added at the ports (12), for fanout (10) and for hold (2) | 24 |
+| Buffers that the flow added at the ports (13), for fanout (11) and for hold (1) | 25 |
 | Clock tree buffers and dummy loads | 12 |
+
+The done and restore_en registers always hold the same value, so Yosys merges them into one flip-flop,
+and each of the two ports gets its own output buffer.
 
 Setup is set at both corners by the comparator's decision, which reaches the code registers through
 about 2.2 ns of logic at slow in the 10 ns of the low phase that the input delay leaves. Hold at fast
 sits at the 0.1 ns margin that the flow repairs to. The flow's own report with both corners loaded
-gives the same worst slack to within 2 ps. In the CI run the flow and both timing runs took 100 s on one
-core, which is what nproc reports inside signoff's run. `FLOW_CORES` caps the count, at 4 by default.
+gives the same worst slack to within 3 ps. In the CI run the flow and both timing runs took 100 s on one
+core, which is what nproc reports inside signoff's run, and in the `make flow` run 70 s on 4 cores.
+`FLOW_CORES` caps the count, at 4 by default.
 
 ## CPU budget
 
