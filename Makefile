@@ -26,7 +26,7 @@ logic:
 	sh tests/logic/run.sh build/logic
 
 # Whole receiver at tt, with its table of results
-top: cosim
+top: cosim layout
 	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0
 	cat build/signoff/nukline.sim.top/spec/table.md
 
@@ -40,13 +40,13 @@ offset-table:
 	$(PYTHON) benches/offset_table.py --corner $(CORNER) --samples $(SAMPLES) --parts $(PARTS)
 
 # Trim reach and untrimmed offset at one corner, e.g. make trim CORNER=slow SAMPLES=10
-trim:
+trim: layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --samples $(SAMPLES)
 	cat build/signoff/nukline.sim.trim/spec/table.md
 
 # Whole receiver once at each crossing, outside CI
 # The top bench has no row in crossings.toml, so each crossing's figures are the lines that sim prints.
-crossings: cosim
+crossings: cosim layout
 	mkdir -p build/crossings
 	status=0; \
 	for corner in $(CROSSINGS); do \

@@ -201,7 +201,7 @@ draws the transimpedance, the input noise density, the eyes and the Edwards-Sins
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic image and runs the top bench at tt, then prints its table |
+| `make` | draws the core, builds the logic image and runs the top bench at tt, then prints its table |
 | `make test` | what CI runs: the whole sign-off of every configuration in `signoff/`, the open items and the unit tests |
 | `make dc` | the headroom table (Vbe and TIA levels) at the three corners |
 | `make offset-table CORNER=tt SAMPLES=30` | the untrimmed offset's sigma by device family and by HBT group, and the trim reach of each sample (`PARTS=all` for every mismatch alone) |
@@ -215,13 +215,13 @@ draws the transimpedance, the input noise density, the eyes and the Edwards-Sins
 | `make flow` | the calibration logic through the stock OpenROAD flow into build/flow, with its slack and routing figures |
 | `signoff sim signoff/nukline.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
 
-Tools: ngspice 45 with its Icarus bridge (d_cosim, `ivlng`), Icarus Verilog 13, Python 3 with NumPy
-and scikit-rf (matplotlib for `make plots`), the KLayout Python module with the kit's PCell library
-(from `$PDK_ROOT`), KLayout, Magic and Netgen (which `signoff` runs for DRC, LVS and extraction),
-OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow` when it is unset) with its OpenROAD and Yosys,
-GNU make, and `signoff`. `.ci/run` installs make, NumPy, scikit-rf and the KLayout module where they
-are missing and stops if one of the others is absent. scikit-rf is the package that the specification
-names, and it is served.
+Tools: ngspice 45 with its Icarus bridge (d_cosim, `ivlng`), Icarus Verilog 13, Python 3 with NumPy,
+scikit-rf and matplotlib (for `make plots` and the unit test of the plots), the KLayout Python module
+with the kit's PCell library (from `$PDK_ROOT`), KLayout, Magic and Netgen (which `signoff` runs for
+DRC, LVS and extraction), OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow` when it is unset) with
+its OpenROAD and Yosys, GNU make, and `signoff`. `.ci/run` installs make, NumPy, scikit-rf, matplotlib
+and the KLayout module where they are missing and stops if one of the others is absent. scikit-rf is the
+package that the specification names, and it is served.
 
 ## Blocks
 
