@@ -13,7 +13,7 @@ Xcoil anode in coil
 
 * Front end with its loops open, code 32, comparator idle
 Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmpen cmp restore_en rssi
-+ fbsig outsig fbdum outdum fbp fbn afe_open
++ fbsig outsig fbdum outdum fbp fbn vint vint afe_open
 .include logic_code32.inc
 
 * Limiting amplifier load

@@ -3,15 +3,17 @@
 .include bias.sp
 .include dac.sp
 .include comparator.sp
+.include restore.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Loops open at the core's break ports, for the loop bench
 .subckt afe_open vdda vddd vss in outp outn clk code5 code4 code3 code2 code1 code0 swap cmp_en cmp
-+ restore_en rssi fbsig outsig fbdum outdum fbp fbn
++ restore_en rssi fbsig outsig fbdum outdum fbp fbn vint vsplit
 Xcore vdda vss in ind outp outn fbsig outsig xsig fbdum outdum xdum fbp fbn vcas vbn core
 Xbias vdda vss vbn vcas idac bias
 Xdac vddd vss in ind bcode5 bcode4 bcode3 bcode2 bcode1 bcode0 idac dac
 Xcomparator vdda vddd vss outp outn cmpclk bswap cmpraw comparator
+Xrestore vdda vss in ind outp outn brestore_en rssi vbn vint vsplit restore
 
 * Logic buffers
 * Smallest kit buffers, because each drives one or two gates a few microns away.
@@ -35,5 +37,5 @@ Xgateclk cmpclk clkb cmp_en vddd vss sg13g2_and2_1
 .subckt afe vdda vddd vss in outp outn clk code5 code4 code3 code2 code1 code0 swap cmp_en cmp
 + restore_en rssi
 Xtop vdda vddd vss in outp outn clk code5 code4 code3 code2 code1 code0 swap cmp_en cmp
-+ restore_en rssi outsig outsig outdum outdum outp outn afe_open
++ restore_en rssi outsig outsig outdum outdum outp outn vint vint afe_open
 .ends afe

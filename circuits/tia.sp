@@ -39,8 +39,8 @@ XRF fb in vss rsil w=0.5u l=71.5u $ 980 ohm, sets Rin near 100 ohm at tt
 XCF fb in cap_cmim w=2.65u l=2.65u $ 10 fF of phase lead for the last loop crossing
 
 * Input padding
-* The pad brings the input to 150 fF at tt with the loop open at AC, counting the DAC output and the
-* extracted wiring on in, about 18 fF.
-XCpad in vss cap_cmim w=7.38u l=7.38u $ 84 fF
+* The pad brings the input to 150 fF at tt with the loop open at AC, counting the DAC output, the
+* extracted wiring on in (about 18 fF) and the restore loop's sinks with their wire (32 fF).
+XCpad in vss cap_cmim w=5.75u l=5.75u $ 51 fF
 
 .ends tia

@@ -1,0 +1,136 @@
+Nukline restore: output mean with the restore loop settled, from the operating point
+.include ../circuits/afe.sp
+.include ../circuits/coil.sp
+.include photodiode.sp
+
+* Supplies
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* Photodiode and coil; the average photocurrent is a DC drive in uA
+Vdrive drive 0 dc 0
+Xpd vdda anode drive photodiode
+Xcoil anode in coil
+
+* Front end, comparator idle, restore loop cleared to start with
+Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmpen cmp restore_en rssi afe
+Rswap swap 0 100
+Rcmpen cmpen 0 100
+Rclk clk 0 100
+Vrestore restoresource 0 dc 0
+Rrestore restoresource restore_en 100
+
+* Limiting amplifier and signal-strength loads
+Cloadp outp 0 50f
+Cloadn outn 0 50f
+Rrssi rssi 0 10k
+
+* DAC code through the kit's buffers
+Vcode5 level5 0 0
+Vcode4 level4 0 0
+Vcode3 level3 0 0
+Vcode2 level2 0 0
+Vcode1 level1 0 0
+Vcode0 level0 0 0
+Rcode5 level5 code5 100
+Rcode4 code4 level4 100
+Rcode3 code3 level3 100
+Rcode2 code2 level2 100
+Rcode1 code1 level1 100
+Rcode0 code0 level0 100
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save outp outn vddd rssi
+
+* Each operating point must make a new plot with the outputs in it; a failed one is counted.
+set failed = 0
+set previous = $curplot
+op
+strcmp unchanged $curplot $previous
+if $unchanged = 0
+  set failed = 1
+end
+set previous = $curplot
+let high = v(vddd)
+set high = "$&high"
+
+* Calibration as the logic runs it, loop cleared: a successive-approximation search on the sign of the
+* output, one operating point a bit. The comparator's own offset, which the logic cancels by
+* swapping, is left out. Run dark, then with 30 uA on through it.
+foreach light 0 30
+  alter vdrive dc = $light
+  alter vrestore dc = 0
+  foreach bit 5 4 3 2 1 0
+    alter vcode$bit dc = 0
+  end
+  foreach bit 5 4 3 2 1 0
+    alter vcode$bit dc = $high
+    op
+    strcmp unchanged $curplot $previous
+    if $unchanged = 0
+      set failed = 1
+    end
+    if length(v(outp)) < 1
+      set failed = 1
+    end
+    set previous = $curplot
+    let output = v(outp) - v(outn)
+    if output < 0
+      alter vcode$bit dc = 0
+    end
+  end
+  let code = 0
+  foreach bit 5 4 3 2 1 0
+    let level = @vcode$bit[dc]
+    let code = code * 2
+    if level > 0
+      let code = code + 1
+    end
+  end
+  set code$light = "$&code"
+
+  * Loop running at each average photocurrent, in uA
+  alter vrestore dc = $high
+  if $light = 0
+    set currents = ( 30 1000 )
+  else
+    set currents = ( 10 0 )
+  end
+  foreach current $currents
+    alter vdrive dc = $current
+    op
+    strcmp unchanged $curplot $previous
+    if $unchanged = 0
+      set failed = 1
+    end
+    if length(v(outp)) < 1
+      set failed = 1
+    end
+    set previous = $curplot
+    let mean = (v(outp) - v(outn)) * 1000
+    set mean$light$current = "$&mean"
+    let ratio = v(rssi) / 10k / ($current * 1u + 1e-12)
+    set rssi$light$current = "$&ratio"
+  end
+end
+
+* Figures, each only from operating points that converged
+if $failed = 0
+  let mean_30u = abs($mean030)
+  let mean_1m = abs($mean01000)
+  let mean_lit_10u = abs($mean3010)
+  let mean_lit_dark = abs($mean300)
+  echo "mean_30u_mv = $&mean_30u"
+  echo "mean_1m_mv = $&mean_1m"
+  echo "mean_lit_10u_mv = $&mean_lit_10u"
+  echo "mean_lit_dark_mv = $&mean_lit_dark"
+  echo "note: dark code $code0, code with 30 uA through calibration $code30"
+  echo "note: signed means (mV) $mean030 at 30 uA, $mean01000 at 1 mA, $mean3010 and $mean300 at 10 uA and dark after a lit calibration"
+  echo "note: rssi over the photocurrent $rssi030 at 30 uA, $rssi01000 at 1 mA"
+else
+  echo "error: an operating point did not converge"
+end
+.endc
+.end

@@ -1,0 +1,109 @@
+Nukline rssi: signal-strength current over the average photocurrent, 50 uA to 1 mA
+.include ../circuits/afe.sp
+.include ../circuits/coil.sp
+.include photodiode.sp
+
+* Supplies
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* Photodiode and coil; the average photocurrent is a DC drive in uA
+Vdrive drive 0 dc 0
+Xpd vdda anode drive photodiode
+Xcoil anode in coil
+
+* Front end, comparator idle, restore loop cleared to start with
+Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmpen cmp restore_en rssi afe
+Rswap swap 0 100
+Rcmpen cmpen 0 100
+Rclk clk 0 100
+Vrestore restoresource 0 dc 0
+Rrestore restoresource restore_en 100
+
+* Limiting amplifier and signal-strength loads
+Cloadp outp 0 50f
+Cloadn outn 0 50f
+Rrssi rssi 0 10k
+
+* DAC code through the kit's buffers
+Vcode5 level5 0 0
+Vcode4 level4 0 0
+Vcode3 level3 0 0
+Vcode2 level2 0 0
+Vcode1 level1 0 0
+Vcode0 level0 0 0
+Rcode5 level5 code5 100
+Rcode4 code4 level4 100
+Rcode3 code3 level3 100
+Rcode2 code2 level2 100
+Rcode1 code1 level1 100
+Rcode0 code0 level0 100
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save outp outn vddd rssi
+
+* Each operating point must make a new plot with the outputs in it; a failed one is counted.
+set failed = 0
+set previous = $curplot
+op
+strcmp unchanged $curplot $previous
+if $unchanged = 0
+  set failed = 1
+end
+set previous = $curplot
+let high = v(vddd)
+set high = "$&high"
+
+* Dark calibration as the logic runs it, loop cleared: a successive-approximation search on the sign of
+* the output, one operating point a bit, without the comparator's offset, which the logic cancels
+foreach bit 5 4 3 2 1 0
+  alter vcode$bit dc = $high
+  op
+  strcmp unchanged $curplot $previous
+  if $unchanged = 0
+    set failed = 1
+  end
+  if length(v(outp)) < 1
+    set failed = 1
+  end
+  set previous = $curplot
+  let output = v(outp) - v(outn)
+  if output < 0
+    alter vcode$bit dc = 0
+  end
+end
+
+* Loop running, average photocurrent in uA; the load is 10 kohm
+alter vrestore dc = $high
+set worst = 0
+set ratios = ""
+foreach current 50 100 200 500 1000
+  alter vdrive dc = $current
+  op
+  strcmp unchanged $curplot $previous
+  if $unchanged = 0
+    set failed = 1
+  end
+  if length(v(rssi)) < 1
+    set failed = 1
+  end
+  set previous = $curplot
+  let ratio = v(rssi) / 10k / ($current * 1u)
+  let error = abs(ratio / 0.1 - 1) * 100
+  if error > $worst
+    set worst = "$&error"
+  end
+  set ratios = "$ratios $&ratio"
+end
+
+* Figure only from operating points that converged
+if $failed = 0
+  echo "rssi_error_pct = $worst"
+  echo "note: rssi over the photocurrent at 50, 100, 200, 500 and 1000 uA:$ratios"
+else
+  echo "error: an operating point did not converge"
+end
+.endc
+.end
