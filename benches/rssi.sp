@@ -79,6 +79,7 @@ end
 alter vrestore dc = $high
 set worst = 0
 set ratios = ""
+echo "* average photocurrent (A), rssi current (A)" > rssi_sweep.txt
 foreach current 50 100 200 500 1000
   alter vdrive dc = $current
   op
@@ -96,6 +97,9 @@ foreach current 50 100 200 500 1000
     set worst = "$&error"
   end
   set ratios = "$ratios $&ratio"
+  let source = v(rssi) / 10k
+  let photocurrent = $current * 1u
+  echo "$&photocurrent $&source" >> rssi_sweep.txt
 end
 
 * Figure only from operating points that converged

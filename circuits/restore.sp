@@ -3,14 +3,14 @@
 
 * Bias, VT over rppd
 * vbn sits a PTAT drop above Vbe, so an rppd emitter resistor gives a current that follows VT over rppd.
-XQbias biasdrop vbn biasemit vss npn13G2 Nx=1 $ 45 uA
-XRbias biasemit vss vss rppd w=1u l=9.6u $ 5 kohm
+XQbias biasdrop vbn biasemit vss npn13G2 Nx=1 $ 40 uA
+XRbias biasemit vss vss rppd w=1u l=13.5u $ 7 kohm
 XQbiasdrop pbias pbias biasdrop vss npn13G2 Nx=1 $ diode in series keeps VCE near one Vbe at fast
 XMbias pbias pbias vdda vdda sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * Reference for the split, one Vbe and a little
-XMref vref pbias vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4.5 uA
-XRref vref refdiode vss rppd w=0.5u l=3.7u $ 2 kohm
+XMref vref pbias vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4 uA
+XRref vref refdiode vss rppd w=0.5u l=77u $ 40 kohm, lifts the split's inputs clear of vss at hot
 XQref refdiode refdiode vss vss npn13G2 Nx=1
 XCref vref vss cap_cmim w=10u l=10u $ 150 fF
 
@@ -22,7 +22,7 @@ XRsensen outn sensen vss rhigh w=0.5u l=73.5u $ 200 kohm
 * Integrator
 * A weak-inversion pair into Cint. Its drain on the sensep side is the output, so a positive output
 * mean pulls vint down, which turns sink A on.
-XMgmtail gmtail pbias vdda vdda sg13_hv_pmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 20 nA
+XMgmtail gmtail pbias vdda vdda sg13_hv_pmos w=0.5u l=330u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 12 nA
 XMgmp vint sensep gmtail gmtail sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 100 um2 each for the offset
 XMgmn gmdiode sensen gmtail gmtail sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMgmloadp vint gmdiode vss vss sg13_hv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for gain
@@ -38,92 +38,92 @@ XMclear vint clear vref vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.6
 * Split
 * A degenerated PMOS pair steers its tail between the two drive nodes. Each node has a sink a little
 * larger than half the tail, so both drives sit at vss around the balance point.
-XMtaila taila pbias vdda vdda sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 22 uA
-XMtailb tailb pbias vdda vdda sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 22 uA
+XMtaila taila pbias vdda vdda sg13_hv_pmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u $ 60 uA
+XMtailb tailb pbias vdda vdda sg13_hv_pmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u $ 60 uA
 XRsplit taila tailb vss rhigh w=1u l=4.4u $ 6 kohm
-XMsplita drivea vsplit taila taila sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMsplitb driveb vref tailb tailb sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMfloor nfloor pbias vdda vdda sg13_hv_pmos w=5.5u l=2u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u $ 24 uA
-XMfloordiode nfloor nfloor vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMfloora drivea nfloor vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMfloorb driveb nfloor vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRdrivea drivea vss vss rhigh w=0.5u l=41.9u $ 114 kohm
-XRdriveb driveb vss vss rhigh w=0.5u l=41.9u $ 114 kohm
+XMsplita drivea vsplit taila taila sg13_hv_pmos w=20u l=1u ng=2 as=3.4p ad=6.8p ps=22.04u pd=41.36u
+XMsplitb driveb vref tailb tailb sg13_hv_pmos w=20u l=1u ng=2 as=3.4p ad=6.8p ps=22.04u pd=41.36u
+XMfloor nfloor pbias vdda vdda sg13_hv_pmos w=16.5u l=2u ng=1 as=5.61p ad=5.61p ps=33.68u pd=33.68u $ 66 uA
+XMfloordiode nfloor nfloor vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMfloora drivea nfloor vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMfloorb driveb nfloor vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XRdrivea drivea vss vss rhigh w=0.5u l=25.7u $ 70 kohm
+XRdriveb driveb vss vss rhigh w=0.5u l=25.7u $ 70 kohm
 
 * Base filters
-XRbasea drivea basea vss rhigh w=0.5u l=18.4u $ 50 kohm
-XCbasea basea vss cap_cmim w=44.7u l=44.7u $ 3 pF
-XRbaseb driveb baseb vss rhigh w=0.5u l=18.4u $ 50 kohm
+XRbasea drivea basea vss rhigh w=0.5u l=7.4u $ 20 kohm, the base current of sink and copy drops 0.16 V at slow_hot
+XCbasea basea vss cap_cmim w=44.7u l=44.7u $ 3 pF, keeps the drive's noise out of the band
+XRbaseb driveb baseb vss rhigh w=0.5u l=7.4u $ 20 kohm
 XCbaseb baseb vss cap_cmim w=44.7u l=44.7u $ 3 pF
 
 * Sink A, from in
 XQsinka1 in basea sinka1 vss npn13G2 Nx=1 $ ten units, 0.1 mA each at 1 mA
-XRsinka1 sinka1 vss vss rppd w=0.5u l=5.77u $ 3 kohm, 0.3 V at 1 mA
+XRsinka1 sinka1 vss vss rppd w=0.5u l=4.8u $ 2.5 kohm, 0.25 V at 1 mA
 XQsinka2 in basea sinka2 vss npn13G2 Nx=1
-XRsinka2 sinka2 vss vss rppd w=0.5u l=5.77u
+XRsinka2 sinka2 vss vss rppd w=0.5u l=4.8u
 XQsinka3 in basea sinka3 vss npn13G2 Nx=1
-XRsinka3 sinka3 vss vss rppd w=0.5u l=5.77u
+XRsinka3 sinka3 vss vss rppd w=0.5u l=4.8u
 XQsinka4 in basea sinka4 vss npn13G2 Nx=1
-XRsinka4 sinka4 vss vss rppd w=0.5u l=5.77u
+XRsinka4 sinka4 vss vss rppd w=0.5u l=4.8u
 XQsinka5 in basea sinka5 vss npn13G2 Nx=1
-XRsinka5 sinka5 vss vss rppd w=0.5u l=5.77u
+XRsinka5 sinka5 vss vss rppd w=0.5u l=4.8u
 XQsinka6 in basea sinka6 vss npn13G2 Nx=1
-XRsinka6 sinka6 vss vss rppd w=0.5u l=5.77u
+XRsinka6 sinka6 vss vss rppd w=0.5u l=4.8u
 XQsinka7 in basea sinka7 vss npn13G2 Nx=1
-XRsinka7 sinka7 vss vss rppd w=0.5u l=5.77u
+XRsinka7 sinka7 vss vss rppd w=0.5u l=4.8u
 XQsinka8 in basea sinka8 vss npn13G2 Nx=1
-XRsinka8 sinka8 vss vss rppd w=0.5u l=5.77u
+XRsinka8 sinka8 vss vss rppd w=0.5u l=4.8u
 XQsinka9 in basea sinka9 vss npn13G2 Nx=1
-XRsinka9 sinka9 vss vss rppd w=0.5u l=5.77u
+XRsinka9 sinka9 vss vss rppd w=0.5u l=4.8u
 XQsinka10 in basea sinka10 vss npn13G2 Nx=1
-XRsinka10 sinka10 vss vss rppd w=0.5u l=5.77u
+XRsinka10 sinka10 vss vss rppd w=0.5u l=4.8u
 
 * Sink B, from ind
 XQsinkb1 ind baseb sinkb1 vss npn13G2 Nx=1 $ as sink A, so both inputs see the same capacitance
-XRsinkb1 sinkb1 vss vss rppd w=0.5u l=5.77u
+XRsinkb1 sinkb1 vss vss rppd w=0.5u l=4.8u
 XQsinkb2 ind baseb sinkb2 vss npn13G2 Nx=1
-XRsinkb2 sinkb2 vss vss rppd w=0.5u l=5.77u
+XRsinkb2 sinkb2 vss vss rppd w=0.5u l=4.8u
 XQsinkb3 ind baseb sinkb3 vss npn13G2 Nx=1
-XRsinkb3 sinkb3 vss vss rppd w=0.5u l=5.77u
+XRsinkb3 sinkb3 vss vss rppd w=0.5u l=4.8u
 XQsinkb4 ind baseb sinkb4 vss npn13G2 Nx=1
-XRsinkb4 sinkb4 vss vss rppd w=0.5u l=5.77u
+XRsinkb4 sinkb4 vss vss rppd w=0.5u l=4.8u
 XQsinkb5 ind baseb sinkb5 vss npn13G2 Nx=1
-XRsinkb5 sinkb5 vss vss rppd w=0.5u l=5.77u
+XRsinkb5 sinkb5 vss vss rppd w=0.5u l=4.8u
 XQsinkb6 ind baseb sinkb6 vss npn13G2 Nx=1
-XRsinkb6 sinkb6 vss vss rppd w=0.5u l=5.77u
+XRsinkb6 sinkb6 vss vss rppd w=0.5u l=4.8u
 XQsinkb7 ind baseb sinkb7 vss npn13G2 Nx=1
-XRsinkb7 sinkb7 vss vss rppd w=0.5u l=5.77u
+XRsinkb7 sinkb7 vss vss rppd w=0.5u l=4.8u
 XQsinkb8 ind baseb sinkb8 vss npn13G2 Nx=1
-XRsinkb8 sinkb8 vss vss rppd w=0.5u l=5.77u
+XRsinkb8 sinkb8 vss vss rppd w=0.5u l=4.8u
 XQsinkb9 ind baseb sinkb9 vss npn13G2 Nx=1
-XRsinkb9 sinkb9 vss vss rppd w=0.5u l=5.77u
+XRsinkb9 sinkb9 vss vss rppd w=0.5u l=4.8u
 XQsinkb10 ind baseb sinkb10 vss npn13G2 Nx=1
-XRsinkb10 sinkb10 vss vss rppd w=0.5u l=5.77u
+XRsinkb10 sinkb10 vss vss rppd w=0.5u l=4.8u
 
 * Signal strength
 * A copy of sink A, unit for unit, cascoded so that it sees about the VCE of sink A, then divided by ten.
 XQcopy1 copy basea copy1 vss npn13G2 Nx=1
-XRcopy1 copy1 vss vss rppd w=0.5u l=5.77u
+XRcopy1 copy1 vss vss rppd w=0.5u l=4.8u
 XQcopy2 copy basea copy2 vss npn13G2 Nx=1
-XRcopy2 copy2 vss vss rppd w=0.5u l=5.77u
+XRcopy2 copy2 vss vss rppd w=0.5u l=4.8u
 XQcopy3 copy basea copy3 vss npn13G2 Nx=1
-XRcopy3 copy3 vss vss rppd w=0.5u l=5.77u
+XRcopy3 copy3 vss vss rppd w=0.5u l=4.8u
 XQcopy4 copy basea copy4 vss npn13G2 Nx=1
-XRcopy4 copy4 vss vss rppd w=0.5u l=5.77u
+XRcopy4 copy4 vss vss rppd w=0.5u l=4.8u
 XQcopy5 copy basea copy5 vss npn13G2 Nx=1
-XRcopy5 copy5 vss vss rppd w=0.5u l=5.77u
+XRcopy5 copy5 vss vss rppd w=0.5u l=4.8u
 XQcopy6 copy basea copy6 vss npn13G2 Nx=1
-XRcopy6 copy6 vss vss rppd w=0.5u l=5.77u
+XRcopy6 copy6 vss vss rppd w=0.5u l=4.8u
 XQcopy7 copy basea copy7 vss npn13G2 Nx=1
-XRcopy7 copy7 vss vss rppd w=0.5u l=5.77u
+XRcopy7 copy7 vss vss rppd w=0.5u l=4.8u
 XQcopy8 copy basea copy8 vss npn13G2 Nx=1
-XRcopy8 copy8 vss vss rppd w=0.5u l=5.77u
+XRcopy8 copy8 vss vss rppd w=0.5u l=4.8u
 XQcopy9 copy basea copy9 vss npn13G2 Nx=1
-XRcopy9 copy9 vss vss rppd w=0.5u l=5.77u
+XRcopy9 copy9 vss vss rppd w=0.5u l=4.8u
 XQcopy10 copy basea copy10 vss npn13G2 Nx=1
-XRcopy10 copy10 vss vss rppd w=0.5u l=5.77u
+XRcopy10 copy10 vss vss rppd w=0.5u l=4.8u
 XQcascode mirror cascbase copy vss npn13G2 Nx=4
-XMcascref cascbase pbias vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4.5 uA
+XMcascref cascbase pbias vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4 uA
 XRcascref cascbase cascmid vss rppd w=0.5u l=57.7u $ 30 kohm, lifts the copy's collector near the level of in
 XQcascref1 cascmid cascmid cascref2 vss npn13G2 Nx=1
 XQcascref2 cascref2 cascref2 vss vss npn13G2 Nx=1
