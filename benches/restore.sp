@@ -42,7 +42,7 @@ Rcode0 code0 level0 100
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save outp outn vddd rssi
+save outp outn vddd rssi in xafe.xtop.xrestore.sinka1 xafe.xtop.xrestore.copy xafe.xtop.xrestore.copy1 xafe.xtop.xrestore.mirror
 
 * Each operating point must make a new plot with the outputs in it; a failed one is counted.
 set failed = 0
@@ -113,6 +113,12 @@ foreach light 0 30
     set mean$light$current = "$&mean"
     let ratio = v(rssi) / 10k / ($current * 1u + 1e-12)
     set rssi$light$current = "$&ratio"
+    if $current = 1000
+      let vcesink = v(in) - v(xafe.xtop.xrestore.sinka1)
+      let vcecopy = v(xafe.xtop.xrestore.copy) - v(xafe.xtop.xrestore.copy1)
+      let vcecascode = v(xafe.xtop.xrestore.mirror) - v(xafe.xtop.xrestore.copy)
+      echo "note: VCE at 1 mA of sink A $&vcesink V, of the copy $&vcecopy V, of its cascode $&vcecascode V"
+    end
   end
 end
 

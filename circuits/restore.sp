@@ -3,14 +3,13 @@
 
 * Bias, VT over rppd
 * vbn sits a PTAT drop above Vbe, so an rppd emitter resistor gives a current that follows VT over rppd.
-XQbias biasdrop vbn biasemit vss npn13G2 Nx=1 $ 40 uA
-XRbias biasemit vss vss rppd w=1u l=13.5u $ 7 kohm
-XQbiasdrop pbias pbias biasdrop vss npn13G2 Nx=1 $ diode in series keeps VCE near one Vbe at fast
+XQbias pbias vbn biasemit vss npn13G2v Nx=1 $ 52 uA, npn13G2v because its collector sits 1.5 V above the emitter at fast
+XRbias biasemit vss vss rppd w=1u l=18u $ 4.7 kohm
 XMbias pbias pbias vdda vdda sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * Reference for the split, one Vbe and a little
 XMref vref pbias vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4 uA
-XRref vref refdiode vss rppd w=0.5u l=77u $ 40 kohm, lifts the split's inputs clear of vss at hot
+XRref vref refdiode vss rppd w=0.5u l=38u $ 20 kohm, lifts the split's inputs clear of vss at hot
 XQref refdiode refdiode vss vss npn13G2 Nx=1
 XCref vref vss cap_cmim w=10u l=10u $ 150 fF
 
@@ -40,9 +39,9 @@ XMclear vint clear vref vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.6
 * larger than half the tail, so both drives sit at vss around the balance point.
 XMtaila taila pbias vdda vdda sg13_hv_pmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u $ 60 uA
 XMtailb tailb pbias vdda vdda sg13_hv_pmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u $ 60 uA
-XRsplit taila tailb vss rhigh w=1u l=4.4u $ 6 kohm
-XMsplita drivea vsplit taila taila sg13_hv_pmos w=20u l=1u ng=2 as=3.4p ad=6.8p ps=22.04u pd=41.36u
-XMsplitb driveb vref tailb tailb sg13_hv_pmos w=20u l=1u ng=2 as=3.4p ad=6.8p ps=22.04u pd=41.36u
+XRsplit taila tailb vss rhigh w=1u l=5.9u $ 8 kohm
+XMsplita drivea vsplit taila taila sg13_hv_pmos w=60u l=1u ng=6 as=11.9p ad=10.2p ps=73.72u pd=62.04u $ wide, for the headroom at slow
+XMsplitb driveb vref tailb tailb sg13_hv_pmos w=60u l=1u ng=6 as=11.9p ad=10.2p ps=73.72u pd=62.04u
 XMfloor nfloor pbias vdda vdda sg13_hv_pmos w=16.5u l=2u ng=1 as=5.61p ad=5.61p ps=33.68u pd=33.68u $ 66 uA
 XMfloordiode nfloor nfloor vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMfloora drivea nfloor vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
@@ -129,17 +128,17 @@ XQcascref1 cascmid cascmid cascref2 vss npn13G2 Nx=1
 XQcascref2 cascref2 cascref2 vss vss npn13G2 Nx=1
 
 * Mirror, ten to one
-XMmirror1 mirror mirror vdda vdda sg13_hv_pmos w=37u l=2u ng=1 as=12.58p ad=12.58p ps=74.68u pd=74.68u $ 0.1 mA each at 1 mA
-XMmirror2 mirror mirror vdda vdda sg13_hv_pmos w=37u l=2u ng=1 as=12.58p ad=12.58p ps=74.68u pd=74.68u
-XMmirror3 mirror mirror vdda vdda sg13_hv_pmos w=37u l=2u ng=1 as=12.58p ad=12.58p ps=74.68u pd=74.68u
-XMmirror4 mirror mirror vdda vdda sg13_hv_pmos w=37u l=2u ng=1 as=12.58p ad=12.58p ps=74.68u pd=74.68u
-XMmirror5 mirror mirror vdda vdda sg13_hv_pmos w=37u l=2u ng=1 as=12.58p ad=12.58p ps=74.68u pd=74.68u
-XMmirror6 mirror mirror vdda vdda sg13_hv_pmos w=37u l=2u ng=1 as=12.58p ad=12.58p ps=74.68u pd=74.68u
-XMmirror7 mirror mirror vdda vdda sg13_hv_pmos w=37u l=2u ng=1 as=12.58p ad=12.58p ps=74.68u pd=74.68u
-XMmirror8 mirror mirror vdda vdda sg13_hv_pmos w=37u l=2u ng=1 as=12.58p ad=12.58p ps=74.68u pd=74.68u
-XMmirror9 mirror mirror vdda vdda sg13_hv_pmos w=37u l=2u ng=1 as=12.58p ad=12.58p ps=74.68u pd=74.68u
-XMmirror10 mirror mirror vdda vdda sg13_hv_pmos w=37u l=2u ng=1 as=12.58p ad=12.58p ps=74.68u pd=74.68u
-XMrssi rssi mirror vdda vdda sg13_hv_pmos w=37u l=2u ng=1 as=12.58p ad=12.58p ps=74.68u pd=74.68u
+XMmirror1 mirror mirror vdda vdda sg13_hv_pmos w=100u l=2u ng=4 as=17p ad=17p ps=108.68u pd=108.68u $ 0.1 mA each at 1 mA, wide so that the cascode keeps its VCE at slow
+XMmirror2 mirror mirror vdda vdda sg13_hv_pmos w=100u l=2u ng=4 as=17p ad=17p ps=108.68u pd=108.68u
+XMmirror3 mirror mirror vdda vdda sg13_hv_pmos w=100u l=2u ng=4 as=17p ad=17p ps=108.68u pd=108.68u
+XMmirror4 mirror mirror vdda vdda sg13_hv_pmos w=100u l=2u ng=4 as=17p ad=17p ps=108.68u pd=108.68u
+XMmirror5 mirror mirror vdda vdda sg13_hv_pmos w=100u l=2u ng=4 as=17p ad=17p ps=108.68u pd=108.68u
+XMmirror6 mirror mirror vdda vdda sg13_hv_pmos w=100u l=2u ng=4 as=17p ad=17p ps=108.68u pd=108.68u
+XMmirror7 mirror mirror vdda vdda sg13_hv_pmos w=100u l=2u ng=4 as=17p ad=17p ps=108.68u pd=108.68u
+XMmirror8 mirror mirror vdda vdda sg13_hv_pmos w=100u l=2u ng=4 as=17p ad=17p ps=108.68u pd=108.68u
+XMmirror9 mirror mirror vdda vdda sg13_hv_pmos w=100u l=2u ng=4 as=17p ad=17p ps=108.68u pd=108.68u
+XMmirror10 mirror mirror vdda vdda sg13_hv_pmos w=100u l=2u ng=4 as=17p ad=17p ps=108.68u pd=108.68u
+XMrssi rssi mirror vdda vdda sg13_hv_pmos w=100u l=2u ng=4 as=17p ad=17p ps=108.68u pd=108.68u
 
 * Wire estimates
 Cwirein in vss 3f
