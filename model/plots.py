@@ -1,13 +1,14 @@
 """python3 -m model.plots [RUN]: the datasheet's curves as small PNGs in doc/, from a finished sign-off run.
 
 RUN is the folder that `signoff run signoff/nukline.toml` leaves (build/signoff/nukline by default). The
-model bench's CSV files at tt, slow and fast and the top bench's waveform at tt must all be there; a
-missing or unreadable file is an error and no picture is written.
+model bench's CSV files at tt, slow and fast, the top bench's waveform at tt and the rssi bench's sweep at
+each corner must all be there; a missing or unreadable file is an error and no picture is written.
 """
 
 import argparse
 import datetime
 import os
+import re
 import sys
 
 import numpy as np
@@ -19,6 +20,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import EngFormatter  # noqa: E402
 
 from measure.common import MeasureError, read_columns  # noqa: E402
 from measure.eye import measure as measure_eye  # noqa: E402
@@ -30,6 +32,10 @@ CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 # The top bench's pattern, as measure/eye.py reads it
 TOP_START = 1.3e-6
+# The rssi bench's sweep of average photocurrent, and its load
+RSSI_SWEEP = (50e-6, 1e-3)
+RSSI_LOAD = 10e3
+RSSI_RATIO = 0.1
 
 
 class PlotError(Exception):
@@ -64,8 +70,50 @@ def read_figures(path):
     return figures
 
 
+def read_sweep(path):
+    """Average photocurrent and rssi current (A) of the rssi bench, one row per current, comments after *."""
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            fields = line.split()
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise PlotError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}")
+            if len(values) != 2:
+                raise PlotError(f"{path}:{number}: {len(values)} columns, expected 2")
+            rows.append(values)
+    data = np.array(rows).reshape(-1, 2)
+    if len(data) < 2 or not np.all(np.isfinite(data)) or np.any(data <= 0) or np.any(np.diff(data[:, 0]) <= 0):
+        raise PlotError(f"{path}: garbled")
+    low, high = RSSI_SWEEP
+    if abs(data[0, 0] / low - 1) > 1e-3 or abs(data[-1, 0] / high - 1) > 1e-3:
+        raise PlotError(f"{path}: the sweep runs {data[0, 0]:.4g} to {data[-1, 0]:.4g} A, not {low:g} to {high:g} A")
+    return data[:, 0], data[:, 1]
+
+
+def rssi_run(folder, corner):
+    """(which run, photocurrent, rssi current) of the rssi bench at a corner: the nominal run, or else the
+    lowest-numbered sample."""
+    where = os.path.join(folder, "spec", "rssi")
+    nominal = os.path.join(where, corner)
+    if os.path.isdir(nominal):
+        return ("nominal",) + read_sweep(os.path.join(nominal, "rssi_sweep.txt"))
+    pattern = re.compile(rf"{re.escape(corner)}_sample_(\d+)")
+    names = os.listdir(where) if os.path.isdir(where) else []
+    numbers = sorted(int(match.group(1)) for match in map(pattern.fullmatch, names) if match)
+    if not numbers:
+        raise PlotError(f"{where}: no run of the rssi bench at {corner}")
+    chosen = os.path.join(where, f"{corner}_sample_{numbers[0]}")
+    return (f"sample {numbers[0]}",) + read_sweep(os.path.join(chosen, "rssi_sweep.txt"))
+
+
 class Run:
-    """The model bench's files at each corner and the top bench's waveform at tt."""
+    """The model bench's files at each corner, the top bench's waveform at tt and the rssi bench's sweeps."""
 
     def __init__(self, folder):
         self.name = None
@@ -78,6 +126,7 @@ class Run:
                 "noise": read_csv(os.path.join(where, "input_noise.csv")),
                 "eye": read_csv(os.path.join(where, "model_eye.csv")),
                 "stability": read_csv(os.path.join(where, "stability.csv")),
+                "restore": read_csv(os.path.join(where, "restore_transimpedance.csv")),
                 "figures": read_figures(os.path.join(where, "figures.csv")),
             }
         wave = os.path.join(folder, "spec", "top", "tt", "top_wave.txt")
@@ -86,6 +135,7 @@ class Run:
         except MeasureError as error:
             raise PlotError(str(error))
         self.top_time, self.top_volts = data[:, 0], data[:, 1]
+        self.rssi = {corner: rssi_run(folder, corner) for corner in CORNERS}
         stamp = os.path.getmtime(os.path.join(folder, "spec", "model", "tt", "figures.csv"))
         self.date = datetime.date.fromtimestamp(stamp).isoformat()
 
@@ -202,11 +252,56 @@ def stability(run, path):
     save(figure, path)
 
 
+def restore_transimpedance(run, path):
+    figure, axes = plt.subplots(figsize=(6.4, 3.8))
+    for corner in CORNERS:
+        curves = run.corners[corner]["restore"]
+        figures = run.corners[corner]["figures"]
+        frequency = curves["frequency_hz"]
+        axes.semilogx(frequency, curves["chain_dbohm"], color=COLOURS[corner], label=f"{corner}, transistors")
+        axes.semilogx(frequency[::6], curves["model_dbohm"][::6], ".", color=COLOURS[corner], markersize=4,
+                      label=f"{corner}, model, corner {figures['restore_corner_khz']:.1f} kHz")
+    axes.xaxis.set_major_formatter(EngFormatter(unit="Hz"))
+    axes.set_xlim(1e3, 30e9)
+    axes.set_ylim(20, 70)
+    axes.set_xlabel("frequency")
+    axes.set_ylabel("differential Zt (dBohm)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower right", ncol=2)
+    axes.set_title(run.caption("Transimpedance with the restore loop running at 30 uA, extracted core "
+                               "on transistors, and the model"), fontsize=8)
+    save(figure, path)
+
+
+def rssi(run, path):
+    figure, axes = plt.subplots(figsize=(6.4, 3.8))
+    low, high = RSSI_SWEEP
+    ideal = np.array([low, high])
+    axes.loglog(ideal * 1e6, RSSI_RATIO * ideal * 1e6, "k--", linewidth=0.8, label=f"{RSSI_RATIO:g} A/A")
+    for corner in CORNERS:
+        _, photocurrent, current = run.rssi[corner]
+        axes.loglog(photocurrent * 1e6, current * 1e6, "o-", color=COLOURS[corner], markersize=4, label=corner)
+    which = sorted({which for which, _, _ in run.rssi.values()})
+    if which == ["nominal"]:
+        runs = "nominal run at each corner"
+    else:
+        runs = ", ".join(f"{corner} {run.rssi[corner][0]}" for corner in CORNERS)
+    axes.set_xlabel("average photocurrent (uA)")
+    axes.set_ylabel("rssi current (uA)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper left")
+    axes.set_title(run.caption(f"Signal strength into {RSSI_LOAD / 1e3:g} kohm, rssi bench, extracted core and "
+                               f"schematic restore block, {runs}"), fontsize=8)
+    save(figure, path)
+
+
 PICTURES = {
     "transimpedance.png": transimpedance,
     "input_noise.png": input_noise,
     "eye.png": eyes,
     "stability.png": stability,
+    "restore_transimpedance.png": restore_transimpedance,
+    "rssi.png": rssi,
 }
 
 

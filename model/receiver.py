@@ -10,14 +10,18 @@ composition is exact for a linear circuit, because the ladder meets the receiver
 remains is the difference between the specification's ladder and the netlists of the photodiode and coil.
 """
 
+import functools
+
 import numpy as np
 
 from model import specification
 from model.eye import Eye
 from model.ladder import current_transfer, input_ladder
 from model.noise import amplifier_noise, input_referred_density, source_impedance
+from model.restore import closed_loop, loop_ratio, low_corner
 from model.response import bandwidth, decibels, integrate, interpolate
 from model.stability import edwards_sinsky, tia_with_coil
+from model.wander import LongEye
 
 
 def in_rms(frequency, output_density, transimpedance_mid):
@@ -69,6 +73,13 @@ class Receiver:
         # Eye
         self.eye = Eye(frequency, self.transimpedance, self.noise_sigma)
 
+        # Restore loop, its corner from the chain with the loop running
+        self.restore_frequency = runs.restore_frequency
+        self.restore_chain = runs.restore_output
+        self.restore_corner = low_corner(self.restore_frequency, self.restore_chain)
+        self.loop_ratio = loop_ratio(self.restore_frequency, self.restore_chain)
+        self.restore_model = closed_loop(frequency, self.transimpedance, *self.loop_ratio, self.restore_frequency)
+
         # Chain on transistors
         self.chain = runs.chain_output
         self.chain_shorted = runs.chain_shorted_output
@@ -79,6 +90,11 @@ class Receiver:
                                                    noise_frequency[0], noise_frequency[-1]))
 
         self.levels = runs.levels
+
+    @functools.cached_property
+    def long_eye(self):
+        return LongEye(self.frequency, self.transimpedance, *self.loop_ratio, self.restore_corner,
+                       self.noise_sigma, self.eye.swing)
 
     def mid(self, response):
         return abs(interpolate(self.frequency, response, specification.MID_BAND))
@@ -112,6 +128,12 @@ class Receiver:
             ("model_eye_delay_ps", self.eye.delay * 1e12),
             ("model_eye_threshold_mv", self.eye.threshold * 1e3),
             ("eye_opening_pct", self.eye.opening_pct),
+            ("restore_corner_khz", self.restore_corner / 1e3),
+            ("model_prbs31_eye_mv", self.long_eye.eye * 1e3),
+            ("model_prbs31_wander_mv", self.long_eye.wander_pp * 1e3),
+            ("model_prbs31_errors", self.long_eye.errors),
+            ("model_prbs31_delay_ps", self.long_eye.delay * 1e12),
+            ("eye_prbs31_pct", self.long_eye.opening_pct),
             ("es_mu_min", float(self.mu1[lowest])),
             ("es_mu_min_ghz", float(self.frequency[lowest]) / 1e9),
             ("es_mu2_min", float(np.min(self.mu2))),
@@ -136,4 +158,6 @@ class Receiver:
             ("model_eye.csv", "time_ps,output_mv",
              [self.eye.time[::eye_step] * 1e12, self.eye.output[::eye_step] * 1e3]),
             ("stability.csv", "frequency_hz,mu1,mu2", [self.frequency, self.mu1, self.mu2]),
+            ("restore_transimpedance.csv", "frequency_hz,chain_dbohm,model_dbohm",
+             [self.restore_frequency, decibels(self.restore_chain), decibels(self.restore_model)]),
         ]

@@ -18,6 +18,13 @@ PATTERN_BITS = 127
 PEAK_TO_PEAK_CURRENT = 60e-6
 EDGE_TIME = 20e-12
 
+# Long record: PRBS31 at the same rate and swing, 0 to 60 uA, so 30 uA of average photocurrent
+PRBS31_BITS = 2 ** 20
+AVERAGE_CURRENT = 30e-6
+
+# Bits over which a pulse response is taken for the long record; its tail has died out well before
+PULSE_BITS = 256
+
 # Error rate 1e-12: the eye closes by Q = 7.03 noise sigmas on each side of the threshold
 ERROR_RATE_Q = 7.03
 
@@ -26,6 +33,7 @@ MID_BAND = 100e6
 NOISE_BAND = (10e6, 10e9)
 SWEEP_START = 10e6
 SWEEP_STOP = 30e9
+RESTORE_SWEEP_START = 1e3
 POINTS_PER_DECADE = 50
 
 # Reference impedance of the S-parameters from which the Edwards-Sinsky factor is computed

@@ -24,7 +24,7 @@ BENCHES = os.path.join(ROOT, "benches")
 KIT = "ihp-sg13g2"
 
 # Cells that the model simulates, which signoff's netlist must hold
-BLOCKS = ("core", "dac", "comparator", "bias", "coil")
+BLOCKS = ("core", "dac", "comparator", "bias", "coil", "restore")
 ANALOG_TOP = "analog_top.sp"
 
 # ngspice names a subcircuit's inner nets instance.net, so these reach the TIA outputs x inside the
@@ -35,6 +35,8 @@ X_DUMMY = "xafe.xtop.xdum"
 
 SWEEP = (f"dec {specification.POINTS_PER_DECADE} {specification.SWEEP_START:g} "
          f"{specification.SWEEP_STOP:g}")
+RESTORE_SWEEP = (f"dec {specification.POINTS_PER_DECADE} {specification.RESTORE_SWEEP_START:g} "
+                 f"{specification.SWEEP_STOP:g}")
 
 # Lines of an ngspice log that void a run
 FAILURE = re.compile(r"^\s*error\b|aborted|doAnalyses|timestep too small|singular matrix|"
@@ -109,11 +111,20 @@ def preamble(title, environment, photodiode=False):
     return lines
 
 
-def receiver(code32=True):
+# Code 32 as logic_code32.inc holds it, but with restore_en high
+RESTORE_LOGIC = ["* Logic held still: code 32, swap 0, comparator clock stopped, restore loop running",
+                 "Vhigh high 0 {vddd}", "Rcode5 high code5 100", "Rcode4 code4 0 100", "Rcode3 code3 0 100",
+                 "Rcode2 code2 0 100", "Rcode1 code1 0 100", "Rcode0 code0 0 100", "Rswap swap 0 100",
+                 "Rcmpen cmpen 0 100", "Rclk clk 0 100", "Rrestore high restore_en 100"]
+
+
+def receiver(code32=True, restore=False):
     """The analog top at code 32 with the comparator idle, loaded by the next stage's 50 fF a side."""
     lines = ["", "* Front end, comparator idle",
              "Xafe vdda vddd 0 in outp outn clk code5 code4 code3 code2 code1 code0 swap cmpen cmp restore_en rssi afe"]
-    if code32:
+    if restore:
+        lines += RESTORE_LOGIC
+    elif code32:
         lines.append(f".include {os.path.join(BENCHES, 'logic_code32.inc')}")
     lines += ["", "* Limiting amplifier load", "Cloadp outp 0 50f", "Cloadn outn 0 50f",
               "", "* Signal-strength load", "Rrssi rssi 0 10k"]
@@ -181,6 +192,29 @@ def chain_deck(environment):
     return lines
 
 
+def restore_deck(environment):
+    """The chain with the restore loop running on the average photocurrent, from 1 kHz."""
+    lines = preamble("the chain with the restore loop running", environment, photodiode=True)
+    lines += ["", "* Photodiode with its average current, and coil",
+              f"Vdrive drive 0 dc {specification.AVERAGE_CURRENT * 1e6:g} ac 1",
+              "Xpd vdda anode drive photodiode",
+              "Xcoil anode in coil"]
+    lines += receiver(restore=True)
+    # A failed operating point would leave the AC run on whatever state ngspice fell back to.
+    return lines + control([
+        "save outp outn",
+        "set previous = $curplot",
+        "op",
+        "strcmp unchanged $curplot $previous",
+        "if $unchanged = 0",
+        '  echo "error: the operating point did not converge"',
+        "end",
+        "let mean = (v(outp) - v(outn)) * 1000",
+        'echo "note: output mean $&mean mV with the loop running"',
+        f"ac {RESTORE_SWEEP}",
+        "wrdata restore_ac.txt v(outp) v(outn)"])
+
+
 OFFSET_CODES = (32, 0, 63)
 
 
@@ -210,6 +244,7 @@ DECKS = {
     "port2": (port2_deck, ["port2_ac.txt"]),
     "chain": (chain_deck, ["chain_ac.txt", "chain_noise.txt", "chain_shorted_ac.txt"]),
     "offsets": (offsets_deck, []),
+    "restore": (restore_deck, ["restore_ac.txt"]),
 }
 
 
@@ -263,16 +298,16 @@ def cpu_seconds():
 
 # Outputs
 
-def check_sweep(path, frequency, noise=False):
+def check_sweep(path, frequency, noise=False, start=specification.SWEEP_START):
     """The sweep's first point is its start and its last its stop (a noise sweep stops a step short)."""
-    start, stop = specification.SWEEP_START, specification.SWEEP_STOP
+    stop = specification.SWEEP_STOP
     last = stop / 10 ** (1 / specification.POINTS_PER_DECADE) if noise else stop
     if abs(frequency[0] / start - 1) > 1e-6 or frequency[-1] < last * (1 - 1e-6) or frequency[-1] > stop * (1 + 1e-6):
         raise ModelError(f"{path}: the sweep runs {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
                          f"not {start:.4g} to {stop:.4g} Hz")
 
 
-def read_vectors(path, count, complex_values=True):
+def read_vectors(path, count, complex_values=True, start=specification.SWEEP_START):
     """Frequency and `count` vectors of a wrdata file (frequency, real[, imaginary] for each vector)."""
     width = 3 if complex_values else 2
     try:
@@ -290,7 +325,7 @@ def read_vectors(path, count, complex_values=True):
         if not np.array_equal(block[:, 0], frequency):
             raise ModelError(f"{path}: vector {index + 1} is on other frequencies than the first")
         vectors.append(block[:, 1] + 1j * block[:, 2] if complex_values else block[:, 1])
-    check_sweep(path, frequency, noise=not complex_values)
+    check_sweep(path, frequency, noise=not complex_values, start=start)
     return frequency, vectors
 
 
@@ -345,6 +380,10 @@ class Simulations:
         self.same(frequency, self.noise_frequency, "chain_noise.txt")
         self.chain_noise_density = self.chain_noise_density ** 2
         self.levels = read_levels(offsets_log)
+        # Per ampere of photocurrent, with the restore loop running
+        self.restore_frequency, (out_p, out_n) = read_vectors(path("restore_ac.txt"), 2,
+                                                              start=specification.RESTORE_SWEEP_START)
+        self.restore_output = (out_p - out_n) / 1e-6
 
     @staticmethod
     def same(frequency, reference, name):

@@ -13,6 +13,8 @@ from model.stability import edwards_sinsky, from_impedances, tia_with_coil
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 FREQUENCY = np.geomspace(10e6, 30e9, 174)               # as ngspice's ac dec 50 10meg 30g
 NOISE_FREQUENCY = 10e6 * 10 ** (np.arange(174) / 50)    # as its noise dec 50 10meg 30g
+RESTORE_FREQUENCY = np.geomspace(1e3, 30e9, 375)        # as its ac dec 50 1k 30g
+RESTORE_CORNER = 40e3
 BOLTZMANN = 1.380649e-23
 
 
@@ -75,6 +77,11 @@ def write_complex(path, frequency, *vectors):
     np.savetxt(path, np.column_stack(columns), fmt="%.10e")
 
 
+def restore_loop(f, corner=RESTORE_CORNER):
+    """A first-order high-pass"""
+    return 1j * f / corner / (1 + 1j * f / corner)
+
+
 def write_runs(folder, blocks=None, chain=None):
     blocks = blocks or Blocks()
     f, fn = FREQUENCY, NOISE_FREQUENCY
@@ -99,6 +106,9 @@ def write_runs(folder, blocks=None, chain=None):
                   -blocks.chain(f, coil=False) * 0.5e-6)
     np.savetxt(os.path.join(folder, "chain_noise.txt"), np.column_stack([fn, np.sqrt(blocks.chain_noise(fn))]),
                fmt="%.10e")
+    fr = RESTORE_FREQUENCY
+    closed = blocks.chain(fr) * restore_loop(fr)
+    write_complex(os.path.join(folder, "restore_ac.txt"), fr, closed * 0.5e-6, -closed * 0.5e-6)
     return "\n".join(f"dc_output code{code} {level}" for code, level in ((32, -0.001), (0, 0.068), (63, -0.07)))
 
 
@@ -276,6 +286,22 @@ class Composition(Folder):
         self.assertAlmostEqual(figures["model_tia_x_dbohm"], 60, delta=0.01)
         self.assertAlmostEqual(figures["model_postamp_db"], 20 * np.log10(2), delta=0.01)
         self.assertAlmostEqual(figures["lsb_mv"], 138 / 63, delta=1e-6)
+        self.assertAlmostEqual(figures["restore_corner_khz"], 40 / np.sqrt(10 ** 0.3 - 1), delta=0.05)
+        # The wander takes a little off the PRBS7 eye, and no more than a few percent of the swing.
+        self.assertEqual(figures["model_prbs31_errors"], 0)
+        self.assertLess(figures["eye_prbs31_pct"], figures["eye_opening_pct"])
+        self.assertGreater(figures["eye_prbs31_pct"], figures["eye_opening_pct"] - 5)
+        self.assertGreater(figures["model_prbs31_wander_mv"], 0)
+
+    def test_loop_closed_curve(self):
+        """The model with the loop running follows the chain from 1 kHz to 30 GHz."""
+        receiver = self.receiver()
+        _, header, (frequency, chain, model) = [curve for curve in receiver.curves()
+                                                if curve[0] == "restore_transimpedance.csv"][0]
+        self.assertEqual(header, "frequency_hz,chain_dbohm,model_dbohm")
+        np.testing.assert_allclose(frequency, RESTORE_FREQUENCY)
+        np.testing.assert_allclose(model, chain, atol=0.05)
+        self.assertLess(chain[0], chain[-100] - 25)
 
     def test_correlated_noise_recovered(self):
         receiver = self.receiver()
@@ -321,6 +347,30 @@ class BadOutputs(Folder):
         data[5, 0] *= 1.001
         np.savetxt(os.path.join(self.folder, "chain_noise.txt"), data, fmt="%.10e")
         with self.assertRaisesRegex(ModelError, "frequencies"):
+            self.receiver()
+
+    def test_restore_missing_or_garbled(self):
+        os.remove(os.path.join(self.folder, "restore_ac.txt"))
+        with self.assertRaisesRegex(ModelError, "no such file"):
+            self.receiver()
+        for case in ("model_garbled.txt", "model_short_row.txt", "model_nan.txt", "model_empty.txt"):
+            with self.subTest(case=case):
+                self.replace("restore_ac.txt", case)
+                with self.assertRaises(ModelError):
+                    self.receiver()
+
+    def test_restore_from_10_mhz(self):
+        """The restore run's sweep must start at 1 kHz, as the chain's others start at 10 MHz."""
+        shutil.copy(os.path.join(self.folder, "chain_ac.txt"), os.path.join(self.folder, "restore_ac.txt"))
+        with self.assertRaisesRegex(ModelError, "sweep"):
+            self.receiver()
+
+    def test_loop_not_running(self):
+        """With the loop cleared the chain stays flat down to 1 kHz, and no corner is read."""
+        closed = Blocks().chain(RESTORE_FREQUENCY)
+        write_complex(os.path.join(self.folder, "restore_ac.txt"), RESTORE_FREQUENCY, closed * 0.5e-6,
+                      -closed * 0.5e-6)
+        with self.assertRaisesRegex(ModelError, "does not fall"):
             self.receiver()
 
     def test_offsets_missing_or_garbled(self):
@@ -379,18 +429,102 @@ class Decks(unittest.TestCase):
                 self.assertIn("set num_threads=1", text)
                 self.assertNotIn("circuits/", text)
 
+    def test_restore_deck(self):
+        """The loop runs (restore_en high through 100 ohm), on 30 uA of average photocurrent, from 1 kHz."""
+        environment = spice.Environment(self.folder, "/run/header.spice", "/run/cells.spice", 27.0, "tt")
+        lines = spice.restore_deck(environment)
+        self.assertIn("Rrestore high restore_en 100", lines)
+        self.assertIn("Vhigh high 0 {vddd}", lines)
+        self.assertIn("Vdrive drive 0 dc 30 ac 1", lines)
+        self.assertIn("ac dec 50 1000 3e+10", lines)
+        self.assertNotIn(f".include {os.path.join(spice.BENCHES, 'logic_code32.inc')}", lines)
+        self.assertIn("restore", spice.BLOCKS)
+
     def test_environment_needs_signoff(self):
         with self.assertRaises(ModelError):
             spice.Environment.from_variables({"SIGNOFF_DIR": "/tmp"})
 
 
 class Plots(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        """A finished sign-off run: the model's files at each corner, the top bench's wave and the rssi
+        sweeps, nominal at tt and by sample at slow and fast."""
+        from model.__main__ import write_curves, write_figures
+        from measure.prbs import drive_pwl, prbs7
+        from model import plots
+        cls.template = tempfile.mkdtemp()
+        blocks = os.path.join(cls.template, "blocks")
+        os.makedirs(blocks)
+        receiver = Receiver(spice.Simulations(blocks, write_runs(blocks)), Blocks.temperature)
+        figures = receiver.figures()
+        for corner in plots.CORNERS:
+            where = os.path.join(cls.template, "run", "spec", "model", corner)
+            os.makedirs(where)
+            write_curves(where, receiver.curves())
+            write_figures(where, figures)
+        points = np.array(drive_pwl(prbs7(127), plots.TOP_START, 100e-12, 20e-12, 0.1))
+        time = np.arange(plots.TOP_START - 1e-9, plots.TOP_START + 15e-9, 1e-12)
+        os.makedirs(os.path.join(cls.template, "run", "spec", "top", "tt"))
+        np.savetxt(os.path.join(cls.template, "run", "spec", "top", "tt", "top_wave.txt"),
+                   np.column_stack([time, np.interp(time, points[:, 0], points[:, 1])]))
+        for name in ("tt", "slow_sample_10", "slow_sample_2", "fast_sample_1"):
+            os.makedirs(os.path.join(cls.template, "run", "spec", "rssi", name))
+            shutil.copy(os.path.join(CASES, "rssi_sweep.txt"), os.path.join(cls.template, "run", "spec", "rssi", name))
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.template)
+
+    def run_folder(self, rssi=True):
+        run = os.path.join(tempfile.mkdtemp(), "run")
+        self.addCleanup(shutil.rmtree, os.path.dirname(run))
+        shutil.copytree(os.path.join(self.template, "run"), run)
+        if not rssi:
+            shutil.rmtree(os.path.join(run, "spec", "rssi"))
+        return run
+
+    def pictures(self, folder):
+        return sorted(name for name in os.listdir(folder) if name.endswith(".png"))
+
     def test_missing_run_fails(self):
         from model import plots
         with tempfile.TemporaryDirectory() as folder:
             os.makedirs(os.path.join(folder, "spec", "model", "tt"))
             self.assertEqual(plots.main([folder, "--out", folder]), 1)
-            self.assertEqual([name for name in os.listdir(folder) if name.endswith(".png")], [])
+            self.assertEqual(self.pictures(folder), [])
+
+    def test_every_picture(self):
+        from model import plots
+        run = self.run_folder()
+        self.assertEqual(plots.main([run, "--out", run]), 0)
+        self.assertEqual(self.pictures(run), sorted(plots.PICTURES))
+        self.assertIn("rssi.png", plots.PICTURES)
+        self.assertIn("restore_transimpedance.png", plots.PICTURES)
+
+    def test_rssi_run_chosen(self):
+        """The nominal run where there is one, or else the lowest-numbered sample."""
+        from model import plots
+        run = self.run_folder()
+        self.assertEqual(plots.rssi_run(run, "tt")[0], "nominal")
+        self.assertEqual(plots.rssi_run(run, "slow")[0], "sample 2")
+        which, photocurrent, current = plots.rssi_run(run, "fast")
+        self.assertEqual(which, "sample 1")
+        np.testing.assert_allclose(photocurrent, [50e-6, 100e-6, 200e-6, 500e-6, 1e-3])
+        np.testing.assert_allclose(current / photocurrent, 0.1, rtol=0.03)
+
+    def test_rssi_missing_fails(self):
+        from model import plots
+        run = self.run_folder(rssi=False)
+        self.assertEqual(plots.main([run, "--out", run]), 1)
+        self.assertEqual(self.pictures(run), [])
+
+    def test_rssi_garbled_fails(self):
+        from model import plots
+        for case in ("rssi_sweep_truncated.txt", "rssi_sweep_garbled.txt", "model_empty.txt"):
+            with self.subTest(case=case):
+                with self.assertRaises(plots.PlotError):
+                    plots.read_sweep(os.path.join(CASES, case))
 
 
 if __name__ == "__main__":
