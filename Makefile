@@ -69,8 +69,9 @@ plot: doc/core_layout.png
 doc/core_layout.png: layout/plot.py build/layout/core.gds
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/core.gds $@
 
-# The datasheet's curves from a finished sign-off run (the model's CSV files at each corner and the top
-# bench's waveform at tt), e.g. make plots RUN=build/signoff/nukline, and the layout picture
+# The datasheet's curves from a finished sign-off run (the model's CSV files at each corner, the top
+# bench's waveform at tt and the rssi bench's sweeps), e.g. make plots RUN=build/signoff/nukline, and the
+# layout picture
 RUN ?= build/signoff/nukline
 
 plots: plot

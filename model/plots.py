@@ -267,31 +267,38 @@ def restore_transimpedance(run, path):
     axes.set_xlabel("frequency")
     axes.set_ylabel("differential Zt (dBohm)")
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="lower right", ncol=2)
-    axes.set_title(run.caption("Transimpedance with the restore loop running at 30 uA, extracted core "
-                               "on transistors, and the model"), fontsize=8)
+    axes.legend(fontsize=7, loc="lower center", ncol=2)
+    axes.set_title(run.caption("Transimpedance with the restore loop running at 30 uA of average photocurrent,\n"
+                               "extracted core on transistors, and the model"), fontsize=8)
     save(figure, path)
 
 
 def rssi(run, path):
-    figure, axes = plt.subplots(figsize=(6.4, 3.8))
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3.6))
     low, high = RSSI_SWEEP
     ideal = np.array([low, high])
-    axes.loglog(ideal * 1e6, RSSI_RATIO * ideal * 1e6, "k--", linewidth=0.8, label=f"{RSSI_RATIO:g} A/A")
+    left.loglog(ideal, RSSI_RATIO * ideal, "k--", linewidth=0.8, label=f"{RSSI_RATIO:g} A/A")
+    right.semilogx(ideal, [RSSI_RATIO] * 2, "k--", linewidth=0.8)
     for corner in CORNERS:
-        _, photocurrent, current = run.rssi[corner]
-        axes.loglog(photocurrent * 1e6, current * 1e6, "o-", color=COLOURS[corner], markersize=4, label=corner)
-    which = sorted({which for which, _, _ in run.rssi.values()})
-    if which == ["nominal"]:
+        which, photocurrent, current = run.rssi[corner]
+        label = corner if which == "nominal" else f"{corner}, {which}"
+        left.loglog(photocurrent, current, "o-", color=COLOURS[corner], markersize=3, label=label)
+        right.semilogx(photocurrent, current / photocurrent, "o-", color=COLOURS[corner], markersize=3)
+    for axes in (left, right):
+        axes.xaxis.set_major_formatter(EngFormatter(unit="A"))
+        axes.set_xlabel("average photocurrent")
+        axes.grid(True, which="both", linewidth=0.3)
+    left.yaxis.set_major_formatter(EngFormatter(unit="A"))
+    left.set_ylabel("rssi current")
+    right.set_ylabel("rssi / photocurrent (A/A)")
+    right.set_ylim(0.9 * RSSI_RATIO, 1.1 * RSSI_RATIO)
+    left.legend(fontsize=7, loc="upper left")
+    if all(which == "nominal" for which, _, _ in run.rssi.values()):
         runs = "nominal run at each corner"
     else:
         runs = ", ".join(f"{corner} {run.rssi[corner][0]}" for corner in CORNERS)
-    axes.set_xlabel("average photocurrent (uA)")
-    axes.set_ylabel("rssi current (uA)")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="upper left")
-    axes.set_title(run.caption(f"Signal strength into {RSSI_LOAD / 1e3:g} kohm, rssi bench, extracted core and "
-                               f"schematic restore block, {runs}"), fontsize=8)
+    figure.suptitle(run.caption(f"Signal strength into {RSSI_LOAD / 1e3:g} kohm, rssi bench, extracted core and "
+                                f"schematic restore block,\n{runs}"), fontsize=8)
     save(figure, path)
 
 

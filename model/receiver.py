@@ -8,6 +8,9 @@ others are the TIA's transfer to x with the post-amplifier as its load and the p
 differential response with its real load, both from the run that drives a current into `in`. The
 composition is exact for a linear circuit, because the ladder meets the receiver at `in` alone; what
 remains is the difference between the specification's ladder and the netlists of the photodiode and coil.
+
+With the restore loop running, Zt(f) takes the loop's ratio below the blocks' sweep (model/restore.py),
+and the PRBS31 eye takes the wander that follows from it (model/wander.py).
 """
 
 import functools

@@ -4,7 +4,8 @@ Every deck includes signoff's header (kit models, temperature, vdd and vddd) and
 listed cells, the core among them as Magic extracted it. The analog top, circuits/afe.sp, is included
 without its includes of those cells, so that the decks load each block once, from signoff's netlist, and
 wire it exactly as the chain does. The blocks are driven as the ac bench drives them: code 32 from the
-logic level include, the comparator idle, 50 fF on each output.
+logic level include, the comparator idle, 50 fF on each output. Only the restore deck runs the restore
+loop, as the restore_ac bench does, on the average photocurrent and from 1 kHz up.
 """
 
 import os
