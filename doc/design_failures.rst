@@ -288,3 +288,44 @@ corner.
 the code or swap it sees is x or z. Icarus's ``$isunknown`` reported the concatenation of code and swap
 as unknown while every bit was known. The model now tests it with a reduction XOR compared with x,
 which Icarus 12 and 13 both evaluate as expected.
+
+Restore loop
+------------
+
+These entries come from building the restore loop on 2026-12-22, with ``signoff sim`` of the restore,
+restore_ac and top benches on the extracted core and the restore block's schematic.
+
+**Sinks' capacitance at the inputs.** Ten npn13G2 units on each input, with their wire, add 32 fF to
+`in` and to `ind`, which took the bandwidth with the coil shorted from 6.20 to 5.53 GHz at tt and moved
+the ladder off its 150 fF. The TIA's input padding went from 84 to 51 fF, which brings both back (6.23
+GHz shorted, 10.33 GHz with the coil at tt), and the core was drawn again with the smaller pad.
+
+**Drive starved by the base current.** In the first cut each drive node was a 114 kohm resistor fed by
+the split's surplus current, and the sinks' base current came out of that surplus. At slow_hot, where
+sink and copy together draw about 5.6 uA of base current at 1 mA (beta near 250), the drive stopped at
+1.13 V with the split fully steered and vint at vss, so the loop held only 0.67 mA and the output mean
+sat at 481 mV. The split's tail went from 2 x 28 to 2 x 78 uA, the drive resistors from 114 to 70 kohm
+and the base resistors from 50 to 20 kohm, and the sinks' emitter resistors from 3 to 2.5 kohm, which
+together leave the split about a quarter of its tail in hand at slow_hot and 1 mA.
+
+**Loop gain spread.** The larger split gain put the corner at 1 mA at 82 kHz and the margin at 67
+degrees at tt, 91 kHz at fast and 100 kHz at fast_cold. The transconductor's tail went from about 50 to
+17 nA, and the base capacitors went from 4 to 3 pF, so that the integrator could be 12 pF within the
+block's 20 pF. fast_cold at 1 mA now gives 71 kHz and 68 degrees.
+
+**Sink B out of headroom at slow.** After a calibration with 30 uA on, sink B must take about 36 uA
+from `ind` in the dark. At slow the split's B side sat at 2.14 V with its reference near 1.0 V, and the
+A side's tail current could reach it only through the 6 kohm between the tails, so drive B stopped at
+0.32 V and the output mean was -37 mV at 10 uA and -55 mV in the dark. The split pair is three times
+wider and its reference 0.1 V lower, which brings both to about 2.5 mV.
+
+**Copy's cascode saturated at slow.** The PMOS mirror's diode needed about 1.4 V at 1 mA and -40 C, so
+the copy's cascode kept 0.26 V of VCE. Each mirror unit went from 37 by 2 um to 100 by 2 um, which
+gives it 0.48 V.
+
+**Time step too small in the top bench.** With the restore bias taken from an npn13G2 whose collector
+reached its PMOS diode through a diode-connected npn13G2, the top bench stopped with a time step too
+small at that transistor shortly after the PRBS started, in the runs with 15 uA pushed into or drawn
+from the input, and the PRBS runs of the restore loop stopped the same way at most corners. The node
+between the two transistors carries almost no capacitance. The bias transistor is now one npn13G2v,
+whose 2.5 V BVCEO takes the whole 1.5 V across it at fast, and the same runs complete.
