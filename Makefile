@@ -89,7 +89,7 @@ benches/prbs7.inc: measure/prbs.py
 	$(PYTHON) -m measure.prbs > $@
 
 benches/prbs7_balanced.inc: measure/prbs.py
-	$(PYTHON) -m measure.prbs --balanced --high 1 --start 0.5e-9 --source "Vpattern pattern 0" > $@
+	$(PYTHON) -m measure.prbs --balanced --high 1 --start 0.5e-9 --grid 0 --source "Vpattern pattern 0" > $@
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v

@@ -5,10 +5,10 @@
 * vbn sits a PTAT drop above Vbe, so an rppd emitter resistor gives a current that follows VT over rppd.
 XQbias pbias vbn biasemit vss npn13G2v Nx=1 $ 52 uA, npn13G2v because its collector sits 1.5 V above the emitter at fast
 XRbias biasemit vss vss rppd w=1u l=18u $ 4.7 kohm
-XMbias pbias pbias vdda vdda sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMbias pbias pbias vdda vdda sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ wide, so that every mirror of pbias keeps its headroom at slow
 
 * Reference for the split, one Vbe and a little
-XMref vref pbias vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5.6 uA
+XMref vref pbias vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5.6 uA
 XRref vref refdiode vss rppd w=0.5u l=38u $ 20 kohm, lifts the split's inputs clear of vss at hot
 XQref refdiode refdiode vss vss npn13G2 Nx=1
 XCref vref vss cap_cmim w=10u l=10u $ 150 fF
@@ -21,7 +21,7 @@ XRsensen outn sensen vss rhigh w=0.5u l=73.5u $ 200 kohm
 * Integrator
 * A weak-inversion pair into Cint. Its drain on the sensep side is the output, so a positive output
 * mean pulls vint down, which turns sink A on.
-XMgmtail gmtail pbias vdda vdda sg13_hv_pmos w=0.5u l=330u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 17 nA
+XMgmtail gmtail pbias vdda vdda sg13_hv_pmos w=2u l=330u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 17 nA
 XMgmp vint sensep gmtail gmtail sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 100 um2 each for the offset
 XMgmn gmdiode sensen gmtail gmtail sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMgmloadp vint gmdiode vss vss sg13_hv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for gain
@@ -30,19 +30,19 @@ XCint vint vss cap_cmim w=89.4u l=89.4u $ 12 pF
 
 * Clear
 * While restore_en is low, clear is pulled to vdda and vint is held at the split's balance point.
-XMclearpull clear pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 1 uA
+XMclearpull clear pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 1 uA
 XMclearen clear restore_en vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ vddd of gate drive is plenty against 1 uA
 XMclear vint clear vref vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Split
 * A degenerated PMOS pair steers its tail between the two drive nodes. Each node has a sink a little
 * larger than half the tail, so both drives sit at vss around the balance point.
-XMtaila taila pbias vdda vdda sg13_hv_pmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u $ 78 uA
-XMtailb tailb pbias vdda vdda sg13_hv_pmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u $ 78 uA
+XMtaila taila pbias vdda vdda sg13_hv_pmos w=60u l=2u ng=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ 78 uA
+XMtailb tailb pbias vdda vdda sg13_hv_pmos w=60u l=2u ng=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ 78 uA
 XRsplit taila tailb vss rhigh w=1u l=5.9u $ 8 kohm
 XMsplita drivea vsplit taila taila sg13_hv_pmos w=60u l=1u ng=6 as=11.9p ad=10.2p ps=73.72u pd=62.04u $ wide, for the headroom at slow
 XMsplitb driveb vref tailb tailb sg13_hv_pmos w=60u l=1u ng=6 as=11.9p ad=10.2p ps=73.72u pd=62.04u
-XMfloor nfloor pbias vdda vdda sg13_hv_pmos w=16.5u l=2u ng=1 as=5.61p ad=5.61p ps=33.68u pd=33.68u $ 86 uA, a tenth more than a tail
+XMfloor nfloor pbias vdda vdda sg13_hv_pmos w=66u l=2u ng=1 as=22.44p ad=22.44p ps=132.68u pd=132.68u $ 86 uA, a tenth more than a tail
 XMfloordiode nfloor nfloor vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMfloora drivea nfloor vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMfloorb driveb nfloor vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
@@ -122,7 +122,7 @@ XRcopy9 copy9 vss vss rppd w=0.5u l=4.8u
 XQcopy10 copy basea copy10 vss npn13G2 Nx=1
 XRcopy10 copy10 vss vss rppd w=0.5u l=4.8u
 XQcascode mirror cascbase copy vss npn13G2 Nx=4
-XMcascref cascbase pbias vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5.6 uA
+XMcascref cascbase pbias vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5.6 uA
 XRcascref cascbase cascmid vss rppd w=0.5u l=57.7u $ 30 kohm, lifts the copy's collector near the level of in
 XQcascref1 cascmid cascmid cascref2 vss npn13G2 Nx=1
 XQcascref2 cascref2 cascref2 vss vss npn13G2 Nx=1

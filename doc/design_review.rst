@@ -196,3 +196,114 @@ column are from the CI run of 2026-12-22 on the extracted core unless they say s
      - The core is listed with its layout in both configurations, so ac, noise, loop, trim and top
        simulate the extracted core.
      - Rows zt_mid, bw, noise_in, pm_tia and pm_postamp, extracted.
+
+Review of the restore loop
+--------------------------
+
+With every row met on the extracted core, the landed design was measured once more as a link would use
+it, and the architecture gained a restore loop that removes the average photocurrent and reports it on
+rssi. Findings 19 to 23 come from a reviewer who read the specification and the changed architecture,
+by hand calculation and without simulation. Findings 24 to 28 come from measuring the landed design and
+running its CI on a fresh machine. No limit of the specification was eased. The covering rows are those
+of ``signoff/nukline.toml`` and ``signoff/crossings.toml``, and their figures are in the README and
+the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 24 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 19
+     - The integrator cannot supply the sinks' base current.
+     - high
+     - A weak-inversion transconductor of about 1 uS has about 90 nA of tail, while the sink needs 1 to
+       3 uA of base current at 1 mA. The loop stalls below 100 uA, and at 30 uA the base current alone
+       leaves the output mean 23 to 77 mV from zero.
+     - The integrator drives a PMOS split pair of 2 x 78 uA, whose drive nodes source the base current
+       through 20 kohm and 3 pF at each base. The transconductor sees only gates.
+     - Rows restore_mean_30u and restore_mean_1m, 5 samples at every corner.
+   * - 20
+     - The low-frequency corner leaves the 100 kHz window at cold and fast.
+     - medium
+     - The corner goes as the transconductance, the sinks' transconductance and Zt over C. With a
+       transconductor that follows VT over rsil it is about 104 kHz at tt and 1 mA with 10 pF, 165 kHz at
+       -40 C and up to 280 kHz at fast_cold.
+     - The transconductor's tail follows a bias that goes as VT over rppd, the integrator is 12 pF, and
+       the 1 mA corner is centred near 33 kHz at tt.
+     - Rows restore_corner and pm_restore at 30 uA and 1 mA, at every corner and crossing.
+   * - 21
+     - Settling is slew-limited, and a transient to settle breaks the CPU budget.
+     - medium
+     - From a cleared integrator the loop takes tens of microseconds to reach 1 mA, thousands of cycles of
+       the logic clock, on 3 corners x 5 samples.
+     - The restore benches take the settled state from an operating point (the code from a dark
+       calibration search of operating points, restore_en high, the average current as DC), the PRBS
+       transient from that point, and the corner and margin from AC. The acquisition runs outside CI.
+     - Benches restore, restore_ac and restore_prbs; ``make acquire``, with its results in the
+       README.
+   * - 22
+     - The rssi copy breaks the VCE rule, and its ratio fails on mismatch.
+     - medium
+     - A plain npn copy under an hv PMOS mirror sits at 1.65 to 1.9 V of VCE. At 50 uA the sink has about
+       41 mV across VT and its emitter resistor, so a unit's 2.5 mV Vbe error is 6 % and a one-unit copy
+       leaves about a quarter of parts outside 10 %.
+     - A unit-for-unit copy of sink A (ten units a side), cascoded so that it sits near the level of
+       `in`, divided by ten in a PMOS mirror.
+     - Row rssi_ratio, 30 samples at every corner. The restore bench prints the VCE of sink A, the copy
+       and its cascode at 1 mA.
+   * - 23
+     - A calibration with light on leaves light in the DAC that a one-sided loop cannot remove.
+     - medium
+     - With 30 uA on through a reset, the calibration trims it into the DAC as about 24 codes. When the
+       light falls to 10 uA or goes dark, the output mean moves to -33 or -49 mV, and a sink on `in`
+       alone cannot pull it back.
+     - A second sink, B on `ind`, identical to A, driven by the other side of the split. The datasheet
+       states that calibration needs the photodiode dark.
+     - Rows restore_mean_lit_10u and restore_mean_lit_dark: the restore bench finds the code of a
+       calibration with 30 uA on, then runs the loop at 10 uA and dark, 5 samples at every corner.
+   * - 24
+     - The output carries the average photocurrent, so a slicer at zero misreads the data.
+     - high
+     - With the benchmark signal (0 to 60 uA) the zeros sat at -2.8 mV and the ones at +105 mV at tt. With
+       the threshold at zero, 31 of 127 bits were wrong, and the 94.8 mV eye held only with the threshold
+       at the mean.
+     - The restore loop.
+     - Rows restore_function (bit errors at 60 uA, 5 samples at every corner), restore_function_500u
+       and restore_eye_tt, all with the threshold at zero.
+   * - 25
+     - Large inputs stop the simulation.
+     - medium
+     - With the photocurrent scaled, 1 and 2 mA peak to peak stopped the top bench with a time step too
+       small in the signal half's level-shift sink just after the pattern started.
+     - The restore loop takes the average out of RF. 500 uA is a gated row, and 1 and 2 mA are stretch
+       rows, printed with what they give. Gain control for overload is later work.
+     - Rows restore_overload and restore_overload_eye (stretch); the open items list what they give.
+   * - 26
+     - CI failed on a fresh machine.
+     - medium
+     - The unit tests import the plotting module, which imports matplotlib, and CI never installed it:
+       1 error in 91 tests on a clean clone with an empty HOME.
+     - ``.ci/run`` installs matplotlib where it is missing, as it does NumPy and scikit-rf.
+     - ``.ci/run`` on a clean clone with an empty HOME and no matplotlib installed beforehand.
+   * - 27
+     - ``make`` failed on a fresh clone.
+     - medium
+     - The top target built the logic image but not the core's layout, so signoff stopped on a missing
+       build/layout/core.gds and measured no row.
+     - Every target that simulates builds what its benches need, the layout and the logic image.
+     - ``make`` on a fresh clone runs the top bench.
+   * - 28
+     - The model's bandwidth agreement checks less than it seems to.
+     - low
+     - The receiver part of the model is composed from tabulated responses of the same transistors, and
+       the composition is exact for a linear circuit, so its agreement with the chain is to a few parts
+       in a million and says nothing about the transistors themselves.
+     - The README says so: the agreement checks the photodiode and coil netlists against the
+       specification's numbers. The model now also carries the loop's high-pass and reads the PRBS31 eye
+       with its baseline wander.
+     - Row model_bw and its planted coil fault; stretch row eye_prbs31.

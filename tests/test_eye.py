@@ -79,10 +79,22 @@ class Prbs(unittest.TestCase):
         from measure import prbs
         committed = os.path.join(os.path.dirname(CASES), "..", "benches", "prbs7_balanced.inc")
         with unittest.mock.patch("builtins.print") as printed:
-            prbs.main(["--balanced", "--high", "1", "--start", "0.5e-9", "--source", "Vpattern pattern 0"])
+            prbs.main(["--balanced", "--high", "1", "--start", "0.5e-9", "--grid", "0", "--source", "Vpattern pattern 0"])
         lines = [call.args[0] for call in printed.call_args_list]
         with open(committed) as handle:
             self.assertEqual(handle.read().splitlines(), lines)
+
+    def test_edges_only_pattern_has_no_points_between_edges(self):
+        from measure import prbs
+        with unittest.mock.patch("builtins.print") as printed:
+            prbs.main(["--start", "0.5e-9", "--grid", "0", "--bits", "3"])
+        rows = [call.args[0] for call in printed.call_args_list if call.args[0].startswith("+ ") and
+                not call.args[0].startswith("+ )")]
+        times = [float(row.split()[1]) for row in rows]
+        # Three ones from the all-ones seed: dark, the rising edge, the fall after the pattern and the tail
+        self.assertEqual(len(times), 6)
+        self.assertEqual(times[:2], [0.0, 0.5e-9])
+        self.assertAlmostEqual(times[2], 0.5e-9 + 20e-12)
 
     def test_committed_drive_is_generated(self):
         from measure import prbs

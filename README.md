@@ -5,20 +5,24 @@ takes the current of a 150 fF photodiode and gives a differential voltage with a
 transimpedance over 7 GHz, and it cancels its own output offset at start-up. The photodiode, a 3 nH
 coil outside the core and the TIA input, padded to the same 150 fF, form one constant-k pi section
 (100 ohm, 10.6 GHz cutoff) that the TIA's input resistance terminates. That ladder is what sets the
-bandwidth. Every block is a transistor-level SPICE netlist on the kit's devices, and the calibration
-logic is SystemVerilog cosimulated in ngspice.
+bandwidth. Once the offset is calibrated, a restore loop removes the average photocurrent at the TIA
+inputs, so that the output's mean sits at zero for a slicer, and reports it as a signal-strength
+current (rssi). Every block is a transistor-level SPICE netlist on the kit's devices, and the
+calibration logic is SystemVerilog cosimulated in ngspice.
 
 ```
                           outside the core            core
  photodiode ---[ coil 3 nH, 18.85 ohm ]--- in ---> TIA, signal half --- x ---+
  (150 fF, 10 ohm)                          |       (input padded to 150 fF)   |
+                    restore sink A --------+                                  |
                                            | sinks k Iu                       +--> Cherry-Hooper --+--> outp, outn
                         DAC, 6 bit --------+                                  |    post-amplifier |    (+50 fF a side)
-                                           | sinks (63 - k) Iu                |                   v
-                  150 fF replica --------- ind --> TIA, dummy half ---- x ---+    swap gates, StrongARM
-                                                                                                   |
- beta-multiplier bias --> vbn, vcas, idac             calibration logic (d_cosim) <--- cmp --------+
-                                                      ---> code[5:0], swap, cmp_en
+                                           | sinks (63 - k) Iu                |                   |
+                  150 fF replica --------- ind --> TIA, dummy half ---- x ---+                   +--> swap gates, StrongARM
+                    restore sink B --------+                                                      |
+                                                                                                  +--> restore loop (sense)
+ beta-multiplier bias --> vbn, vcas, idac             calibration logic (d_cosim) <--- cmp             --> sinks A, B; rssi
+                                                      ---> code[5:0], swap, cmp_en, restore_en
 ```
 
 ## Results
@@ -169,7 +173,9 @@ comparator and 50 fF on each output.
   response (v(outp) - v(outn))/(v(xsig) - v(xdum)), from 10 MHz to 30 GHz. Four .noise runs with the
   input open, shorted, on 100 ohm and on 150 fF give the analog top's input noise as a two-port with
   correlated en and in. A current into xsig gives the TIA two-port's other Z-parameters. DC runs at
-  codes 32, 0 and 63 (photodiode dark) give the offset, the DAC's step and its range at the output.
+  codes 32, 0 and 63 (photodiode dark) give the offset, the DAC's step and its range at the output. A
+  fifth run has the restore loop running (restore_en high through the kit's buffer, code 32, photodiode
+  model and coil, 30 uA of average photocurrent) from 1 kHz to 30 GHz.
 - Model: the ladder is a scikit-rf network built from the specification's numbers (photodiode 150 fF and
   10 ohm, coil 3 nH and 18.85 ohm), never from the netlists, terminated by Zin(f). Zt(f) is the current
   into `in` over the photocurrent times the two block responses. The noise is the two-port's behind the
@@ -182,20 +188,36 @@ comparator and 50 fF on each output.
   analog top, as the ac and noise benches have them), with the coil in place and shorted. It prints
   `bw_error_pct`, the magnitude of the model's bandwidth less the chain's, over the chain's.
 
-The composition is exact for a linear circuit, because the ladder meets the receiver at `in` alone; so
-the model departs from the transistors only where the netlists of the photodiode and the coil depart from
-the specification, which is what its planted fault (`tests/faults/coil_loss_across.patch`, the coil's
-loss netlisted across the coil) shows: 75 %, 109 % and 43 % of bandwidth error at tt, slow and fast.
+The receiver part of the model is composed from tabulated block responses of the same transistors,
+and the composition is exact for a linear circuit, because the ladder meets the receiver at `in` alone.
+Its bandwidth agreement with the chain therefore checks the netlists of the photodiode and the coil
+against the specification's numbers, and little else. That is what its planted fault
+(`tests/faults/coil_loss_across.patch`, the coil's loss netlisted across the coil) shows: 75 %, 109 %
+and 43 % of bandwidth error at tt, slow and fast.
+
+The restore loop enters from the fifth run. We read the loop's low-frequency -3 dB corner off that run's
+transimpedance, normalised to its 100 MHz value (restore_corner_khz), and below 10 MHz the model's
+Zt(f) takes that run's response over its 10 MHz value. We use the measured ratio rather than a first
+order at the same corner, because the loop's further poles lift the response by 1 to 2 dB near
+200 kHz, and a first order would read the PRBS31 eye up to one point wider. eye_prbs31_pct is the eye at
+1e-12 over 2^20 bits of PRBS31 (x^31 + x^28 + 1) at 10 Gb/s and 60 uA peak to peak, with the threshold
+at zero, because the loop removes the mean. The record starts at the all-ones state, where a pattern
+generator starts and where the pattern's slowest disparity lies, and the loop first settles on the bits
+that precede it. Each bit's sample is the pulse response of Zt(f) superposed over the bits, less the
+baseline wander (the drive through one minus the loop's ratio), and 2 x 7.03 sigma of noise comes off
+as for PRBS7.
 It neglects noise below 10 MHz (flicker noise) and above the sweep, and any photodiode noise but that
 of its series resistance, as the bench model does. Above 30 GHz the eye extends Zt(f) by two poles; this
 moves the eye by 0.02 mV at tt. The model needs NumPy and scikit-rf (which brings SciPy and pandas),
 and `make plots` needs matplotlib.
 
 The model's figures at the three corners and at the crossings are in the Results table and in the
-datasheet (`doc/`), under Model. The run takes about 8 CPU-seconds of ngspice a corner. `make plots`
-draws the transimpedance, the input noise density, the eyes and the Edwards-Sinsky factors into `doc/`
-(transimpedance.png, input_noise.png, eye.png, stability.png) from the folder of a finished
-`signoff run signoff/nukline.toml`, and says which in each title.
+datasheet (`doc/`), under Model. `make plots` draws the transimpedance, the input noise density, the
+eyes, the Edwards-Sinsky factors, the transimpedance with the restore loop closed and the signal-strength
+current into `doc/` (transimpedance.png, input_noise.png, eye.png, stability.png,
+restore_transimpedance.png, rssi.png) from the folder of a finished `signoff run signoff/nukline.toml`,
+and says which in each title. The rssi picture takes the rssi bench's run without mismatch at each
+corner, or else its lowest-numbered sample.
 
 ## Use
 
@@ -233,16 +255,91 @@ package that the specification names, and it is served.
 | 6-bit offset DAC, +/-40 uA | circuits/dac.sp | vddd vss inp inn code5..code0 idac | 40 uA |
 | StrongARM comparator with swap gates | circuits/comparator.sp | vdda vddd vss inp inn clk swap cmp | 8 uA at 25 MHz |
 | Beta-multiplier bias | circuits/bias.sp | vdda vss vbn vcas idac | 0.45 mA |
+| Restore loop and signal strength | circuits/restore.sp | vdda vss in ind outp outn restore_en rssi vbn vint vsplit | 0.30 mA, and as much again as sink A carries |
 | Input coil, lumped | circuits/coil.sp | a b | |
-| Analog top | circuits/afe.sp | vdda vddd vss in outp outn clk code5..code0 swap cmp_en cmp | |
+| Analog top | circuits/afe.sp | vdda vddd vss in outp outn clk code5..code0 swap cmp_en cmp restore_en rssi | |
 | Calibration logic | rtl/cal_logic.sv | clk rst_n cmp code[5:0] swap cmp_en done clip restore_en | |
 
 The currents are those each block is sized for. The dc bench (`make dc`, schematic, tt, 2026-12-22)
 gives 16.0 mA from vdda in all. The analog top joins each loop's break ports (`afe`), and also exists with them open (`afe_open`) for the
-loop bench. Kit standard cells on vddd buffer every logic signal between the logic and the analog
+loop and restore_ac benches. Kit standard cells on vddd buffer every logic signal between the logic and the analog
 blocks. The benches are in `benches/`, with the photodiode model (150 fF, 10 ohm, 10 nA dark current)
 and the generated PRBS7 drive. `measure/` holds the eye, bit-error and phase-margin measurements that
 the benches run after ngspice, and `tests/` their unit tests.
+
+## Restore loop
+
+A real optical input is never centred on zero. The benchmark signal, 0 to 60 uA, carries 30 uA of
+average photocurrent, and without cancellation the received zeros and ones sit at -2.8 and +105 mV at
+tt, so a slicer at zero differential reads 31 of the 127 bits wrong. The restore loop
+(`circuits/restore.sp`, outside the core) removes the average photocurrent at the TIA inputs once the
+calibration is done, so that the output's mean returns to zero, and it reports the average as a
+signal-strength current on rssi.
+
+```
+ outp, outn --[ 200 kohm rhigh ]--> transconductor, 17 nA --> vint (12 pF) --> split, PMOS pair
+                                                                                 |           |
+                                       restore_en low: vint held at vref         drive A     drive B
+                                                                                 |           |
+                                                                       20 kohm, 3 pF   20 kohm, 3 pF
+                                                                                 |           |
+ in  <-- sink A, ten npn13G2 units with 2.5 kohm each <--------------------------+           |
+  |                                                                              |           |
+  |      copy of sink A, cascoded --> PMOS mirror, 10 to 1 --> rssi               |           |
+ ind <-- sink B, ten units as sink A <-----------------------------------------------------+
+```
+
+The loop senses outp and outn, where the calibration nulls the offset, through 200 kohm rhigh resistors
+that keep the 10 GHz path unloaded. A weak-inversion PMOS pair integrates their difference into 12 pF.
+Its tail is 17 nA, cut from a bias current that goes as VT over rppd, so its transconductance does not
+follow rsil. A degenerated PMOS pair (the split) compares vint with a reference near one Vbe and steers
+its tail between two drive nodes. Each drive node has a sink a tenth larger than half the tail, so both
+drives sit at vss near the balance point and come up one at a time. A positive output mean pulls vint
+down, which raises drive A and turns on sink A, which takes current out of `in`. A negative mean raises
+drive B, and sink B takes current out of `ind`, which moves the output the other way. Light lands on A
+alone in normal use, and B corrects a negative mean, for example after light was trimmed into the DAC
+by a calibration that was not dark. Each drive reaches its sink's bases through 20 kohm and 3 pF,
+which keeps the drive's noise out of the band and lets the drive node source the base current that a
+transconductor of 17 nA could not.
+
+The sinks are ten degenerated npn13G2 units each, A from `in` and B from `ind`, so both inputs carry
+the same 32 fF, and the core's input padding was made smaller by that much. rssi is a unit-for-unit copy
+of sink A, whose collector is cascoded to sit near the level of `in`, divided by ten in a PMOS mirror
+and sourced into the user's resistor to vss. The ten units a side keep its ratio within the 10 % row on
+mismatch, because each unit's 2.5 mV Vbe error is about 6 % of the 38 mV that a unit has across VT and
+its emitter resistor at 50 uA. While restore_en is low, clear pulls vint to the split's reference, so
+both sinks are off during reset and calibration, and the loop is always enabled from that state.
+
+| Pin | Direction | Function |
+|---|---|---|
+| restore_en | input, vddd | from the calibration logic through a kit buffer, low in reset, during calibration and after a failed calibration, high with done |
+| rssi | output, current | 0.1 A/A of the average photocurrent, sourced into a resistor to vss (10 kohm in the benches) |
+| vint, vsplit | internal | the integrator's output and the split's input, ports of `afe_open` that `afe` joins, so the loop can be broken for its margin |
+
+The loop's corner is Gm Zt gm_s/(2 pi C) times the split's gain, where gm_s is the sinks'
+transconductance. The sinks' transconductance grows with the current while the split's gain falls as it
+steers further, so the corner at 1 mA is only about two to three times the corner at 30 uA, and the
+spread over corners comes mostly from the split. The restore block draws 0.30 mA from vdda at tt, and
+the copy adds as much current again as sink A carries, 30 uA at the benchmark signal.
+
+The settled state takes tens of microseconds to reach (the transconductor slews 17 nA into 12 pF), with
+the logic clock running, so no CI bench can wait for it. The restore benches therefore take it from an
+operating point: the code is found by the dark calibration's successive-approximation search, one
+operating point a bit (the comparator's own offset, which the logic cancels by swapping, is left out),
+then restore_en goes high through the kit's buffer and the average photocurrent is a DC drive. Each
+bench fails when an operating point does not converge.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| restore | dark calibration, then the loop at 30 uA and 1 mA; a calibration with 30 uA on, then the loop at 10 uA and dark | mean_30u_mv, mean_1m_mv, mean_lit_10u_mv, mean_lit_dark_mv (magnitudes) |
+| restore_ac | AC at the operating point (30 uA or 1 mA): Zt from 1 kHz to 30 GHz with the loop closed, the loop gain broken between vint and vsplit, and the input noise | corner_khz, pm_restore_deg, zt_dbohm, bw_ghz, in_rms_ua |
+| restore_prbs | PRBS7 at 10 Gb/s from the settled point, the drive's mean equal to the DC current, threshold at zero | bit_errors, eye_mv, mean_mv |
+| rssi | dark calibration, then the loop from 50 uA to 1 mA | rssi_error_pct, the worst of abs(I(rssi)/I - 0.1)/0.1 |
+| acquire (outside CI) | transients of the loop's acquisition | settle_us |
+
+The calibration with 30 uA on finds the code that a part calibrated in the light would hold, about 24
+codes above its dark code (30 uA over a step of 1.27 uA at the DAC's differential output). With that
+code and 10 uA or no light, sink B must take up to 36 uA from `ind`.
 
 ## Calibration logic
 
