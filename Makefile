@@ -10,7 +10,7 @@ CORNER ?= tt
 SAMPLES ?= 30
 PARTS ?= all,families,groups
 
-.PHONY: all top cosim logic dc layout plot plots core trim crossings offset-table flow unit test clean
+.PHONY: all top cosim logic dc acquire layout plot plots core trim crossings offset-table flow unit test clean
 
 all: top
 
@@ -34,6 +34,30 @@ top: cosim layout
 # The bench probes nets inside the TIA halves, which keep their names only in the schematic.
 dc:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) dc --corner $$corner --samples 0 --schematic || exit 1; done
+
+# Restore loop acquisition at each corner, outside CI, with a table of settle times in us
+# Cases: light steps of 30 uA and 1 mA from a cleared loop, and 30 uA with the integrator at either rail.
+ACQUIRE_CASES := light=30 light=1000 wind=-1 wind=1
+
+acquire: layout
+	rm -rf build/acquire
+	status=0; \
+	for case in $(ACQUIRE_CASES); do \
+	  $(SIGNOFF) sim $(CONFIG) acquire -j 2 --corner tt,slow,fast --samples 0 --at $$case \
+	    --out build/acquire/$$(echo $$case | tr = _) || status=1; \
+	done; \
+	echo; echo "| Case | tt | slow | fast |"; echo "|---|---|---|---|"; \
+	for case in $(ACQUIRE_CASES); do \
+	  row="| $$case |"; \
+	  for corner in $(CORNERS); do \
+	    log=$$(ls build/acquire/$$(echo $$case | tr = _)/spec/acquire/$${corner}_*/run.log 2>/dev/null | head -1); \
+	    value=$$(sed -n 's/^settle_us = //p' "$$log" 2>/dev/null); \
+	    if [ -z "$$value" ]; then value="error"; status=1; fi; \
+	    row="$$row $$value |"; \
+	  done; \
+	  echo "$$row"; \
+	done; \
+	exit $$status
 
 # Untrimmed offset by device family and HBT group, and the trim reach, at one corner
 offset-table:
