@@ -10,9 +10,10 @@ Nukline acquire: restore loop acquisition in a transient, from a cleared loop or
 
 * Run
 * Once the light has stepped, nothing in the loop moves faster than about 1 MHz, and gear steps over the
-* chain's picosecond poles. A 100 ns step gave the settle times of a 5 ns one to 0.01 us, while 250 ns
-* let an overshoot near 6 mV through at slow. Each run stops about 60 us after its slowest corner settles,
-* and the output must stay within 6 mV for thold before the end.
+* chain's picosecond poles. A 100 ns step gave the settle times of a 5 ns one to 0.01 us. At 250 ns the
+* lower-rail case at slow moved by 2 us, because its overshoot peaks at 5.3 mV, just under the bound.
+* Each run stops at least 75 us after its slowest corner settles, and the output must then stay within
+* 6 mV for thold before the end.
 .param tloop=5n tmax=100n thold=20u
 .param tstop={wind > 0 ? 500u : wind < 0 ? 300u : 200u}
 .csparam wind={wind}
