@@ -76,8 +76,8 @@ save outp outn vddd xafe.vint xafe.xtop.xrestore.gmtail
 * A failed operating point must stop the run rather than fall back to a transient one.
 optran 1 1 1 0 0 0
 
-* Every analysis must leave a new plot holding the outputs. ngspice takes a condition on a missing vector
-* as false, so each check sets its flag only on a condition that holds.
+* A failed analysis still makes a new plot, one without vectors, and ngspice takes a condition on a missing
+* vector as false. Each check therefore marks a run good only when the outputs are there.
 set failed = 0
 set previous = $curplot
 
