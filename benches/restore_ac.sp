@@ -41,15 +41,21 @@ Rrssi rssi 0 10k
 .control
 set num_threads=1
 
+* A failed operating point must fail the run rather than fall back to a transient one.
+optran 1 1 1 0 0 0
+
 * Operating point, which must converge
 set failed = 0
 set previous = $curplot
 op
+set good = 0
 strcmp unchanged $curplot $previous
-if $unchanged = 0
-  set failed = 1
+if $unchanged ne 0
+  if length(v(outp)) > 0
+    set good = 1
+  end
 end
-if length(v(outp)) < 1
+if $good = 0
   set failed = 1
 end
 let settled = (v(outp) - v(outn)) * 1000

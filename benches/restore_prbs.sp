@@ -50,14 +50,24 @@ Rcode0 code0 level0 100
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+
+* A failed operating point must fail the run rather than fall back to a transient one.
+optran 1 1 1 0 0 0
 save outp outn vddd
 
-* Each operating point must make a new plot with the outputs in it; a failed one is counted.
+* A failed analysis still makes a new plot, one without vectors, and ngspice takes a condition on a
+* missing vector as false, so each check marks a point good only when its outputs are there.
 set failed = 0
 set previous = $curplot
 op
+set good = 0
 strcmp unchanged $curplot $previous
-if $unchanged = 0
+if $unchanged ne 0
+  if length(v(outp)) > 0
+    set good = 1
+  end
+end
+if $good = 0
   set failed = 1
 end
 set previous = $curplot
@@ -72,11 +82,14 @@ alter vdrive dc = 0
 foreach bit 5 4 3 2 1 0
   alter vcode$bit dc = $high
   op
+  set good = 0
   strcmp unchanged $curplot $previous
-  if $unchanged = 0
-    set failed = 1
+  if $unchanged ne 0
+    if length(v(outp)) > 0
+      set good = 1
+    end
   end
-  if length(v(outp)) < 1
+  if $good = 0
     set failed = 1
   end
   set previous = $curplot
@@ -99,11 +112,14 @@ set code = "$&code"
 alter vrestore dc = $high
 alter vdrive dc = $average
 op
+set good = 0
 strcmp unchanged $curplot $previous
-if $unchanged = 0
-  set failed = 1
+if $unchanged ne 0
+  if length(v(outp)) > 0
+    set good = 1
+  end
 end
-if length(v(outp)) < 1
+if $good = 0
   set failed = 1
 end
 set previous = $curplot
@@ -115,14 +131,19 @@ set settled = "$&settled"
 * settled operating point. A transient that stops early leaves a short plot, which is counted too.
 if $failed = 0
   tran 5p 14.3n
+  set good = 0
   strcmp unchanged $curplot $previous
-  if $unchanged = 0
+  if $unchanged ne 0
+    if length(time) > 2
+      let last = time[length(time) - 1]
+      if last > 14.29n
+        set good = 1
+      end
+    end
+  end
+  if $good = 0
     set failed = 2
   else
-    let last = time[length(time) - 1]
-    if last < 14.29n
-      set failed = 2
-    end
     let start_error = abs(v(outp)[0] - v(outn)[0] - $settled)
     if start_error > 10u
       set failed = 3

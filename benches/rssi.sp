@@ -42,14 +42,24 @@ Rcode0 code0 level0 100
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+
+* A failed operating point must fail the run rather than fall back to a transient one.
+optran 1 1 1 0 0 0
 save outp outn vddd rssi
 
-* Each operating point must make a new plot with the outputs in it; a failed one is counted.
+* A failed analysis still makes a new plot, one without vectors, and ngspice takes a condition on a
+* missing vector as false, so each check marks a point good only when its outputs are there.
 set failed = 0
 set previous = $curplot
 op
+set good = 0
 strcmp unchanged $curplot $previous
-if $unchanged = 0
+if $unchanged ne 0
+  if length(v(outp)) > 0
+    set good = 1
+  end
+end
+if $good = 0
   set failed = 1
 end
 set previous = $curplot
@@ -61,11 +71,14 @@ set high = "$&high"
 foreach bit 5 4 3 2 1 0
   alter vcode$bit dc = $high
   op
+  set good = 0
   strcmp unchanged $curplot $previous
-  if $unchanged = 0
-    set failed = 1
+  if $unchanged ne 0
+    if length(v(outp)) > 0
+      set good = 1
+    end
   end
-  if length(v(outp)) < 1
+  if $good = 0
     set failed = 1
   end
   set previous = $curplot
@@ -83,11 +96,14 @@ echo "* average photocurrent (A), rssi current (A)" > rssi_sweep.txt
 foreach current 50 100 200 500 1000
   alter vdrive dc = $current
   op
+  set good = 0
   strcmp unchanged $curplot $previous
-  if $unchanged = 0
-    set failed = 1
+  if $unchanged ne 0
+    if length(v(rssi)) > 0
+      set good = 1
+    end
   end
-  if length(v(rssi)) < 1
+  if $good = 0
     set failed = 1
   end
   set previous = $curplot

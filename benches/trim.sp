@@ -41,20 +41,27 @@ Rcode0 level0 code0 100
 
 .control
 set num_threads=1
+
+* A failed operating point must fail the run rather than fall back to a transient one.
+optran 1 1 1 0 0 0
 save outp outn vddd
 
 * The sample's mismatch stays the same across alter, so the three operating points see one circuit.
-* A failed operating point leaves either no new plot or an empty one, so both are checked.
+* A failed analysis still makes a new plot, one without vectors, and ngspice takes a condition on a
+* missing vector as false, so each check marks a point good only when its outputs are there.
 set failed = 0
 set previous = $curplot
 
 * Code 32
 op
+set good = 0
 strcmp unchanged $curplot $previous
-if $unchanged = 0
-  set failed = 1
+if $unchanged ne 0
+  if length(v(outp)) > 0
+    set good = 1
+  end
 end
-if length(v(outp)) < 1
+if $good = 0
   set failed = 1
 end
 set previous = $curplot
@@ -66,11 +73,14 @@ set middle = "$&middle"
 * Code 0
 alter vcode5 dc = 0
 op
+set good = 0
 strcmp unchanged $curplot $previous
-if $unchanged = 0
-  set failed = 1
+if $unchanged ne 0
+  if length(v(outp)) > 0
+    set good = 1
+  end
 end
-if length(v(outp)) < 1
+if $good = 0
   set failed = 1
 end
 set previous = $curplot
@@ -85,11 +95,14 @@ alter vcode2 dc = $high
 alter vcode1 dc = $high
 alter vcode0 dc = $high
 op
+set good = 0
 strcmp unchanged $curplot $previous
-if $unchanged = 0
-  set failed = 1
+if $unchanged ne 0
+  if length(v(outp)) > 0
+    set good = 1
+  end
 end
-if length(v(outp)) < 1
+if $good = 0
   set failed = 1
 end
 let top = v(outp) - v(outn)

@@ -15,21 +15,23 @@ XCref vref vss cap_cmim w=10u l=10u $ 150 fF
 
 * Sense
 * rhigh keeps the 10 GHz path unloaded, and the gate capacitance of the transconductor closes the low-pass.
-XRsensep outp sensep vss rhigh w=0.5u l=73.5u $ 200 kohm
-XRsensen outn sensen vss rhigh w=0.5u l=73.5u $ 200 kohm
+XRsensep outp sensep vss rhigh w=0.5u l=36.8u $ 100 kohm
+XRsensen outn sensen vss rhigh w=0.5u l=36.8u $ 100 kohm
 
 * Integrator
 * A weak-inversion pair into Cint. Its drain on the sensep side is the output, so a positive output
 * mean pulls vint down, which turns sink A on.
-XMgmtail gmtail pbias vdda vdda sg13_hv_pmos w=2u l=330u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 17 nA
-XMgmp vint sensep gmtail gmtail sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 100 um2 each for the offset
-XMgmn gmdiode sensen gmtail gmtail sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMgmloadp vint gmdiode vss vss sg13_hv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for gain
-XMgmloadn gmdiode gmdiode vss vss sg13_hv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgmtail gmtail pbias vdda vdda sg13_hv_pmos w=2u l=380u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 15 nA
+XMgmp vint sensep gmtail gmtail sg13_hv_pmos w=20u l=10u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 200 um2 each for the offset
+XMgmn gmdiode sensen gmtail gmtail sg13_hv_pmos w=20u l=10u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMgmloadp vint gmdiode vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long for gain, and no larger, because more area puts the mirror's pole under the loop's crossing
+XMgmloadn gmdiode gmdiode vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCint vint vss cap_cmim w=89.4u l=89.4u $ 12 pF
 
 * Clear
-* While restore_en is low, clear is pulled to vdda and vint is held at the split's balance point.
+* While restore_en is low, clear is pulled to vdda and vint is held at the split's balance point. Holding
+* it nearer sink A's edge would shorten the acquisition, but at fast sink A then conducts during the
+* calibration, which trims its current into the DAC.
 XMclearpull clear pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 1 uA
 XMclearen clear restore_en vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ vddd of gate drive is plenty against 1 uA
 XMclear vint clear vref vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -56,71 +58,106 @@ XRbaseb driveb baseb vss rhigh w=0.5u l=7.4u $ 20 kohm
 XCbaseb baseb vss cap_cmim w=44.7u l=44.7u $ 3 pF
 
 * Sink A, from in
-XQsinka1 in basea sinka1 vss npn13G2 Nx=1 $ ten units, 0.1 mA each at 1 mA
-XRsinka1 sinka1 vss vss rppd w=0.5u l=4.8u $ 2.5 kohm, 0.25 V at 1 mA
+XQsinka1 in basea sinka1 vss npn13G2 Nx=1 $ sixteen units, 62.5 uA each at 1 mA
+XRsinka1 sinka1 vss vss rppd w=0.5u l=7.7u $ 4 kohm, 0.25 V at 1 mA
 XQsinka2 in basea sinka2 vss npn13G2 Nx=1
-XRsinka2 sinka2 vss vss rppd w=0.5u l=4.8u
+XRsinka2 sinka2 vss vss rppd w=0.5u l=7.7u
 XQsinka3 in basea sinka3 vss npn13G2 Nx=1
-XRsinka3 sinka3 vss vss rppd w=0.5u l=4.8u
+XRsinka3 sinka3 vss vss rppd w=0.5u l=7.7u
 XQsinka4 in basea sinka4 vss npn13G2 Nx=1
-XRsinka4 sinka4 vss vss rppd w=0.5u l=4.8u
+XRsinka4 sinka4 vss vss rppd w=0.5u l=7.7u
 XQsinka5 in basea sinka5 vss npn13G2 Nx=1
-XRsinka5 sinka5 vss vss rppd w=0.5u l=4.8u
+XRsinka5 sinka5 vss vss rppd w=0.5u l=7.7u
 XQsinka6 in basea sinka6 vss npn13G2 Nx=1
-XRsinka6 sinka6 vss vss rppd w=0.5u l=4.8u
+XRsinka6 sinka6 vss vss rppd w=0.5u l=7.7u
 XQsinka7 in basea sinka7 vss npn13G2 Nx=1
-XRsinka7 sinka7 vss vss rppd w=0.5u l=4.8u
+XRsinka7 sinka7 vss vss rppd w=0.5u l=7.7u
 XQsinka8 in basea sinka8 vss npn13G2 Nx=1
-XRsinka8 sinka8 vss vss rppd w=0.5u l=4.8u
+XRsinka8 sinka8 vss vss rppd w=0.5u l=7.7u
 XQsinka9 in basea sinka9 vss npn13G2 Nx=1
-XRsinka9 sinka9 vss vss rppd w=0.5u l=4.8u
+XRsinka9 sinka9 vss vss rppd w=0.5u l=7.7u
 XQsinka10 in basea sinka10 vss npn13G2 Nx=1
-XRsinka10 sinka10 vss vss rppd w=0.5u l=4.8u
-
+XRsinka10 sinka10 vss vss rppd w=0.5u l=7.7u
+XQsinka11 in basea sinka11 vss npn13G2 Nx=1
+XRsinka11 sinka11 vss vss rppd w=0.5u l=7.7u
+XQsinka12 in basea sinka12 vss npn13G2 Nx=1
+XRsinka12 sinka12 vss vss rppd w=0.5u l=7.7u
+XQsinka13 in basea sinka13 vss npn13G2 Nx=1
+XRsinka13 sinka13 vss vss rppd w=0.5u l=7.7u
+XQsinka14 in basea sinka14 vss npn13G2 Nx=1
+XRsinka14 sinka14 vss vss rppd w=0.5u l=7.7u
+XQsinka15 in basea sinka15 vss npn13G2 Nx=1
+XRsinka15 sinka15 vss vss rppd w=0.5u l=7.7u
+XQsinka16 in basea sinka16 vss npn13G2 Nx=1
+XRsinka16 sinka16 vss vss rppd w=0.5u l=7.7u
 * Sink B, from ind
 XQsinkb1 ind baseb sinkb1 vss npn13G2 Nx=1 $ as sink A, so both inputs see the same capacitance
-XRsinkb1 sinkb1 vss vss rppd w=0.5u l=4.8u
+XRsinkb1 sinkb1 vss vss rppd w=0.5u l=7.7u
 XQsinkb2 ind baseb sinkb2 vss npn13G2 Nx=1
-XRsinkb2 sinkb2 vss vss rppd w=0.5u l=4.8u
+XRsinkb2 sinkb2 vss vss rppd w=0.5u l=7.7u
 XQsinkb3 ind baseb sinkb3 vss npn13G2 Nx=1
-XRsinkb3 sinkb3 vss vss rppd w=0.5u l=4.8u
+XRsinkb3 sinkb3 vss vss rppd w=0.5u l=7.7u
 XQsinkb4 ind baseb sinkb4 vss npn13G2 Nx=1
-XRsinkb4 sinkb4 vss vss rppd w=0.5u l=4.8u
+XRsinkb4 sinkb4 vss vss rppd w=0.5u l=7.7u
 XQsinkb5 ind baseb sinkb5 vss npn13G2 Nx=1
-XRsinkb5 sinkb5 vss vss rppd w=0.5u l=4.8u
+XRsinkb5 sinkb5 vss vss rppd w=0.5u l=7.7u
 XQsinkb6 ind baseb sinkb6 vss npn13G2 Nx=1
-XRsinkb6 sinkb6 vss vss rppd w=0.5u l=4.8u
+XRsinkb6 sinkb6 vss vss rppd w=0.5u l=7.7u
 XQsinkb7 ind baseb sinkb7 vss npn13G2 Nx=1
-XRsinkb7 sinkb7 vss vss rppd w=0.5u l=4.8u
+XRsinkb7 sinkb7 vss vss rppd w=0.5u l=7.7u
 XQsinkb8 ind baseb sinkb8 vss npn13G2 Nx=1
-XRsinkb8 sinkb8 vss vss rppd w=0.5u l=4.8u
+XRsinkb8 sinkb8 vss vss rppd w=0.5u l=7.7u
 XQsinkb9 ind baseb sinkb9 vss npn13G2 Nx=1
-XRsinkb9 sinkb9 vss vss rppd w=0.5u l=4.8u
+XRsinkb9 sinkb9 vss vss rppd w=0.5u l=7.7u
 XQsinkb10 ind baseb sinkb10 vss npn13G2 Nx=1
-XRsinkb10 sinkb10 vss vss rppd w=0.5u l=4.8u
-
+XRsinkb10 sinkb10 vss vss rppd w=0.5u l=7.7u
+XQsinkb11 ind baseb sinkb11 vss npn13G2 Nx=1
+XRsinkb11 sinkb11 vss vss rppd w=0.5u l=7.7u
+XQsinkb12 ind baseb sinkb12 vss npn13G2 Nx=1
+XRsinkb12 sinkb12 vss vss rppd w=0.5u l=7.7u
+XQsinkb13 ind baseb sinkb13 vss npn13G2 Nx=1
+XRsinkb13 sinkb13 vss vss rppd w=0.5u l=7.7u
+XQsinkb14 ind baseb sinkb14 vss npn13G2 Nx=1
+XRsinkb14 sinkb14 vss vss rppd w=0.5u l=7.7u
+XQsinkb15 ind baseb sinkb15 vss npn13G2 Nx=1
+XRsinkb15 sinkb15 vss vss rppd w=0.5u l=7.7u
+XQsinkb16 ind baseb sinkb16 vss npn13G2 Nx=1
+XRsinkb16 sinkb16 vss vss rppd w=0.5u l=7.7u
 * Signal strength
 * A copy of sink A, unit for unit, cascoded so that it sees about the VCE of sink A, then divided by ten.
+* Sixteen units a side hold the ratio within 10 % at 50 uA, where a unit's Vbe error is 7 % of its 38 mV.
 XQcopy1 copy basea copy1 vss npn13G2 Nx=1
-XRcopy1 copy1 vss vss rppd w=0.5u l=4.8u
+XRcopy1 copy1 vss vss rppd w=0.5u l=7.7u
 XQcopy2 copy basea copy2 vss npn13G2 Nx=1
-XRcopy2 copy2 vss vss rppd w=0.5u l=4.8u
+XRcopy2 copy2 vss vss rppd w=0.5u l=7.7u
 XQcopy3 copy basea copy3 vss npn13G2 Nx=1
-XRcopy3 copy3 vss vss rppd w=0.5u l=4.8u
+XRcopy3 copy3 vss vss rppd w=0.5u l=7.7u
 XQcopy4 copy basea copy4 vss npn13G2 Nx=1
-XRcopy4 copy4 vss vss rppd w=0.5u l=4.8u
+XRcopy4 copy4 vss vss rppd w=0.5u l=7.7u
 XQcopy5 copy basea copy5 vss npn13G2 Nx=1
-XRcopy5 copy5 vss vss rppd w=0.5u l=4.8u
+XRcopy5 copy5 vss vss rppd w=0.5u l=7.7u
 XQcopy6 copy basea copy6 vss npn13G2 Nx=1
-XRcopy6 copy6 vss vss rppd w=0.5u l=4.8u
+XRcopy6 copy6 vss vss rppd w=0.5u l=7.7u
 XQcopy7 copy basea copy7 vss npn13G2 Nx=1
-XRcopy7 copy7 vss vss rppd w=0.5u l=4.8u
+XRcopy7 copy7 vss vss rppd w=0.5u l=7.7u
 XQcopy8 copy basea copy8 vss npn13G2 Nx=1
-XRcopy8 copy8 vss vss rppd w=0.5u l=4.8u
+XRcopy8 copy8 vss vss rppd w=0.5u l=7.7u
 XQcopy9 copy basea copy9 vss npn13G2 Nx=1
-XRcopy9 copy9 vss vss rppd w=0.5u l=4.8u
+XRcopy9 copy9 vss vss rppd w=0.5u l=7.7u
 XQcopy10 copy basea copy10 vss npn13G2 Nx=1
-XRcopy10 copy10 vss vss rppd w=0.5u l=4.8u
+XRcopy10 copy10 vss vss rppd w=0.5u l=7.7u
+XQcopy11 copy basea copy11 vss npn13G2 Nx=1
+XRcopy11 copy11 vss vss rppd w=0.5u l=7.7u
+XQcopy12 copy basea copy12 vss npn13G2 Nx=1
+XRcopy12 copy12 vss vss rppd w=0.5u l=7.7u
+XQcopy13 copy basea copy13 vss npn13G2 Nx=1
+XRcopy13 copy13 vss vss rppd w=0.5u l=7.7u
+XQcopy14 copy basea copy14 vss npn13G2 Nx=1
+XRcopy14 copy14 vss vss rppd w=0.5u l=7.7u
+XQcopy15 copy basea copy15 vss npn13G2 Nx=1
+XRcopy15 copy15 vss vss rppd w=0.5u l=7.7u
+XQcopy16 copy basea copy16 vss npn13G2 Nx=1
+XRcopy16 copy16 vss vss rppd w=0.5u l=7.7u
 XQcascode mirror cascbase copy vss npn13G2 Nx=4
 XMcascref cascbase pbias vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5.6 uA
 XRcascref cascbase cascmid vss rppd w=0.5u l=57.7u $ 30 kohm, lifts the copy's collector near the level of in

@@ -40,7 +40,7 @@ XCF fb in cap_cmim w=2.65u l=2.65u $ 10 fF of phase lead for the last loop cross
 
 * Input padding
 * The pad brings the input to 150 fF at tt with the loop open at AC, counting the DAC output, the
-* extracted wiring on in (about 18 fF) and the restore loop's sinks with their wire (32 fF).
-XCpad in vss cap_cmim w=5.75u l=5.75u $ 51 fF
+* extracted wiring on in (about 18 fF) and the restore loop's sinks with their wire (50 fF).
+XCpad in vss cap_cmim w=4.65u l=4.65u $ 33 fF
 
 .ends tia

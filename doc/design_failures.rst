@@ -329,3 +329,8 @@ small at that transistor shortly after the PRBS started, in the runs with 15 uA 
 from the input, and the PRBS runs of the restore loop stopped the same way at most corners. The node
 between the two transistors carries almost no capacitance. The bias transistor is now one npn13G2v,
 whose 2.5 V BVCEO takes the whole 1.5 V across it at fast, and the same runs complete.
+
+**Clear level.** To shorten the acquisition, the clear once held vint 0.11 V below the split's balance
+point, at the edge where sink A turns on. At fast sink A then conducted about 7 uA during the dark
+calibration, which trimmed that current into the DAC, so with light on sink A carried the photocurrent
+and those 7 uA, and rssi read 15 % high at 50 uA. The clear holds vint at the balance point again.

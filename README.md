@@ -229,6 +229,7 @@ corner, or else its lowest-numbered sample.
 | `make offset-table CORNER=tt SAMPLES=30` | the untrimmed offset's sigma by device family and by HBT group, and the trim reach of each sample (`PARTS=all` for every mismatch alone) |
 | `make trim CORNER=slow SAMPLES=30` | the trim bench (offset at code 32, reach at codes 0 and 63) at one corner |
 | `make crossings` | the top bench once at each of the five crossings, outside CI |
+| `make acquire` | the restore loop's acquisition at tt, slow and fast, outside CI: the time to settle within 6 mV from a cleared loop with light stepping to 30 uA and 1 mA, and from an integrator wound to either rail |
 | `make logic` | the calibration logic's testbench and reset test under Icarus, in build/logic |
 | `make layout` | draws the core into build/layout/core.gds |
 | `make plot` | the picture of the core in doc/core_layout.png |

@@ -13,8 +13,10 @@ Cherry-Hooper post-amplifier with rppd loads over rsil degeneration follows, so 
 tracks rppd rather than rsil over temperature. At start-up the calibration logic nulls the output
 offset with a 6-bit current DAC (plus or minus 40 uA) at the two TIA inputs. It runs two
 successive-approximation searches on a StrongARM comparator, the second with the comparator inputs
-swapped, and loads the mean of the two codes, so that the comparator's own offset cancels. One
-beta-multiplier with a start-up circuit biases every block.
+swapped, and loads the mean of the two codes, so that the comparator's own offset cancels. Once the
+code is loaded, a restore loop removes the average photocurrent at the TIA inputs, so that the output's
+mean sits at zero for a slicer, and sources a signal-strength current (rssi) of a tenth of that average.
+One beta-multiplier with a start-up circuit biases every block.
 
 ```
  photodiode ---[ coil 3 nH ]--- in ---> TIA, signal half --- x ---+
@@ -43,6 +45,7 @@ signals in the second table.
 | rst_n | input | vddd | active-low reset, calibration starts at its release |
 | done | output | vddd | asserted 17 clock cycles after reset release once the code is loaded |
 | clip | output | vddd | asserted with done when a search ended at code 0 or 63, so the offset may be outside the DAC range |
+| rssi | output | analog current | signal strength, 0.1 A/A of the average photocurrent sourced into a resistor to vss (10 kohm in the benches, at most 1 V across it) |
 
 | Internal signal | From, to | Function |
 |---|---|---|
@@ -50,6 +53,7 @@ signals in the second table.
 | swap | logic to comparator | swaps the comparator inputs for the second search |
 | cmp_en | logic to comparator | gates the comparator clock, low after calibration |
 | cmp | comparator to logic | latched decision, read by the logic on the rising clock edge |
+| restore_en | logic to restore loop | low in reset, during calibration and after a failed calibration, so the loop is held cleared; rises with done |
 
 The photodiode's cathode returns to vdda. The dummy input ind is inside the core and carries the
 replica, so the bond pad sees only in.
@@ -65,6 +69,8 @@ replica, so the bond pad sees only in.
 | Photodiode series resistance | | 10 | | ohm |
 | Input coil (outside the core) | | 3 nH, 18.85 ohm (Q of 10 at 10 GHz) | | |
 | Output load, each side | | 50 | | fF |
+| Average photocurrent with the restore loop | 0 | | 1 | mA |
+| rssi load to vss | | 10 | | kohm |
 | Clock during calibration | | 25 | | MHz |
 | Data rate | | 10 | | Gb/s |
 
@@ -91,6 +97,13 @@ differential nonlinearity.
 
 Iu is 40/63 uA at 27 C. It is copied from the bias reference, so it goes as VT over rsil, and one
 step moves the output by about 2 mV.
+
+Calibration needs the photodiode dark. Light during calibration is trimmed into the DAC like an
+offset, up to the DAC's range, and clip is asserted beyond it. Once the restore loop runs it removes the
+difference: with 30 uA on through a calibration, the code lands about 24 codes above its dark value,
+and when the light later falls to 10 uA or goes dark, sink B takes the difference (up to 36 uA) from
+the dummy input and the output's mean stays within the 6 mV limit. The rssi of a part calibrated in the
+light reads low by a tenth of the light that was trimmed in, until it is calibrated again in the dark.
 
 A search that ends at code 0 or 63 has run out of range, and clip is asserted with done. A comparator
 decision that the logic reads as unknown fails the calibration: the code returns to 32, swap and
