@@ -68,7 +68,8 @@ Rcode0 code0 level0 100
 .ic v(xafe.vint)={rail}
 .endif
 
-.option method=gear reltol=1e-4
+* The loop's operating point can need more than the default 100 Newton iterations once mismatch is drawn.
+.option method=gear reltol=1e-4 itl1=500
 .control
 set num_threads=1
 save outp outn vddd xafe.vint xafe.xtop.xrestore.gmtail

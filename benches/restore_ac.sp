@@ -38,6 +38,8 @@ Cloadp outp 0 50f
 Cloadn outn 0 50f
 Rrssi rssi 0 10k
 
+* The loop's operating point can need more than the default 100 Newton iterations once mismatch is drawn.
+.option itl1=500
 .control
 set num_threads=1
 

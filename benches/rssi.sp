@@ -39,7 +39,8 @@ Rcode2 code2 level2 100
 Rcode1 code1 level1 100
 Rcode0 code0 level0 100
 
-.option method=gear reltol=1e-4
+* The loop's operating point can need more than the default 100 Newton iterations once mismatch is drawn.
+.option method=gear reltol=1e-4 itl1=500
 .control
 set num_threads=1
 

@@ -39,6 +39,8 @@ Rcode2 level2 code2 100
 Rcode1 level1 code1 100
 Rcode0 level0 code0 100
 
+* Operating points with mismatch drawn can need more than the default 100 Newton iterations.
+.option itl1=500
 .control
 set num_threads=1
 

@@ -22,8 +22,8 @@ XRsensen outn sensen vss rhigh w=0.5u l=36.8u $ 100 kohm
 * A weak-inversion pair into Cint. Its drain on the sensep side is the output, so a positive output
 * mean pulls vint down, which turns sink A on.
 XMgmtail gmtail pbias vdda vdda sg13_hv_pmos w=2u l=380u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 15 nA
-XMgmp vint sensep gmtail gmtail sg13_hv_pmos w=20u l=10u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 200 um2 each for the offset
-XMgmn gmdiode sensen gmtail gmtail sg13_hv_pmos w=20u l=10u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMgmp vint sensep gmtail gmtail sg13_hv_pmos w=30u l=10u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ 300 um2 each for the offset
+XMgmn gmdiode sensen gmtail gmtail sg13_hv_pmos w=30u l=10u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
 XMgmloadp vint gmdiode vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long for gain, and no larger, because more area puts the mirror's pole under the loop's crossing
 XMgmloadn gmdiode gmdiode vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCint vint vss cap_cmim w=89.4u l=89.4u $ 12 pF
@@ -59,7 +59,7 @@ XCbaseb baseb vss cap_cmim w=44.7u l=44.7u $ 3 pF
 
 * Sink A, from in
 XQsinka1 in basea sinka1 vss npn13G2 Nx=1 $ sixteen units, 62.5 uA each at 1 mA
-XRsinka1 sinka1 vss vss rppd w=0.5u l=7.7u $ 4 kohm, 0.25 V at 1 mA
+XRsinka1 sinka1 vss vss rppd w=0.5u l=7.7u $ 4 kohm, 0.25 V at 1 mA, as much as the headroom at slow_hot allows
 XQsinka2 in basea sinka2 vss npn13G2 Nx=1
 XRsinka2 sinka2 vss vss rppd w=0.5u l=7.7u
 XQsinka3 in basea sinka3 vss npn13G2 Nx=1
