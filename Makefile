@@ -110,7 +110,7 @@ flow:
 
 # Generated PRBS7 drives
 benches/prbs7.inc: measure/prbs.py
-	$(PYTHON) -m measure.prbs > $@
+	$(PYTHON) -m measure.prbs --grid 25e-12 > $@
 
 benches/prbs7_balanced.inc: measure/prbs.py
 	$(PYTHON) -m measure.prbs --balanced --high 1 --start 0.5e-9 --grid 0 --source "Vpattern pattern 0" > $@

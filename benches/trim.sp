@@ -39,8 +39,9 @@ Rcode2 level2 code2 100
 Rcode1 level1 code1 100
 Rcode0 level0 code0 100
 
-* Operating points with mismatch drawn can need more than the default 100 Newton iterations.
-.option itl1=500
+* Some operating points with mismatch drawn converge only with more than the default 100 Newton
+* iterations and a 1 Tohm shunt at every node (1 pA at 1 V), now that the transient fallback is off.
+.option itl1=500 rshunt=1e12
 .control
 set num_threads=1
 

@@ -102,7 +102,11 @@ Top bench and measurements
 **Top run too slow.** A 20 ps step limit over the whole 1.3 us run gave 72,000 time points and two
 CPU-minutes with a behavioural comparator. The PRBS drive now carries a point every 5 ps from the first
 bit to 1 ns after the last, which sets the step there, and the limit elsewhere is 500 ps: about 20,000
-points and 70 CPU-seconds with every block at transistor level.
+points and 70 CPU-seconds with every block at transistor level. With the restore loop's 48 HBTs and
+their resistors the same run took about twice as long, and CI passed 30 minutes. ngspice cuts its step
+after every corner of a PWL source, so the 5 ps points cost four or five steps each. The drive now has a
+point every 25 ps, which gave the eye of a short run of the same receiver within 0.23 mV (94.55 against
+94.32 mV) with 3,672 time points instead of 12,333, in under a third of the CPU time.
 
 **Threshold moved with the sampling delay.** The first eye measurement averaged the output over 127 bit
 times after the chosen sampling delay, so the window slid into the dark time around the pattern and the

@@ -100,7 +100,7 @@ class Prbs(unittest.TestCase):
         from measure import prbs
         committed = os.path.join(os.path.dirname(CASES), "..", "benches", "prbs7.inc")
         with unittest.mock.patch("builtins.print") as printed:
-            prbs.main([])
+            prbs.main(["--grid", "25e-12"])
         lines = [call.args[0] for call in printed.call_args_list]
         with open(committed) as handle:
             self.assertEqual(handle.read().splitlines(), lines)
