@@ -119,15 +119,23 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # What CI runs: the whole sign-off of every configuration, the open items and the unit tests
+# The configurations and the unit tests run side by side, because each alone leaves cores idle at its
+# start and end. Each log is printed whole once its run has ended.
 test: cosim layout
-	status=0; \
+	mkdir -p build/test
+	status=0; runs=""; \
+	$(PYTHON) -m unittest discover -s tests -t . > build/test/unit.log 2>&1 & unit=$$!; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/test/$$name.log 2>&1 & runs="$$runs $$!:$$config"; \
+	done; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  echo "== $${run#*:}"; cat build/test/$$(basename $${run#*:} .toml).log || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending || status=1; \
-	$(PYTHON) -m unittest discover -s tests -t . || status=1; \
+	wait $$unit || status=1; cat build/test/unit.log; \
 	exit $$status
 
 clean:

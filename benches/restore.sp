@@ -46,7 +46,7 @@ set num_threads=1
 
 * A failed operating point must fail the run rather than fall back to a transient one.
 optran 1 1 1 0 0 0
-save outp outn vddd rssi in xafe.xtop.xrestore.sinka1 xafe.xtop.xrestore.copy xafe.xtop.xrestore.copy1 xafe.xtop.xrestore.mirror
+save outp outn vddd rssi in xafe.xtop.xrestore.sinka xafe.xtop.xrestore.copy xafe.xtop.xrestore.copyemit xafe.xtop.xrestore.mirror
 
 * A failed analysis still makes a new plot, one without vectors, and ngspice takes a condition on a
 * missing vector as false, so each check marks a point good only when its outputs are there.
@@ -131,8 +131,8 @@ foreach light 0 30
     let ratio = v(rssi) / 10k / ($current * 1u + 1e-12)
     set rssi$light$current = "$&ratio"
     if $current = 1000
-      let vcesink = v(in) - v(xafe.xtop.xrestore.sinka1)
-      let vcecopy = v(xafe.xtop.xrestore.copy) - v(xafe.xtop.xrestore.copy1)
+      let vcesink = v(in) - v(xafe.xtop.xrestore.sinka)
+      let vcecopy = v(xafe.xtop.xrestore.copy) - v(xafe.xtop.xrestore.copyemit)
       let vcecascode = v(xafe.xtop.xrestore.mirror) - v(xafe.xtop.xrestore.copy)
       echo "note: VCE at 1 mA of sink A $&vcesink V, of the copy $&vcecopy V, of its cascode $&vcecascode V"
     end

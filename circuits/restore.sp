@@ -58,106 +58,64 @@ XRbaseb driveb baseb vss rhigh w=0.5u l=7.4u $ 20 kohm
 XCbaseb baseb vss cap_cmim w=44.7u l=44.7u $ 3 pF
 
 * Sink A, from in
-XQsinka1 in basea sinka1 vss npn13G2 Nx=1 $ sixteen units, 62.5 uA each at 1 mA
-XRsinka1 sinka1 vss vss rppd w=0.5u l=7.7u $ 4 kohm, 0.25 V at 1 mA, as much as the headroom at slow_hot allows
-XQsinka2 in basea sinka2 vss npn13G2 Nx=1
-XRsinka2 sinka2 vss vss rppd w=0.5u l=7.7u
-XQsinka3 in basea sinka3 vss npn13G2 Nx=1
-XRsinka3 sinka3 vss vss rppd w=0.5u l=7.7u
-XQsinka4 in basea sinka4 vss npn13G2 Nx=1
-XRsinka4 sinka4 vss vss rppd w=0.5u l=7.7u
-XQsinka5 in basea sinka5 vss npn13G2 Nx=1
-XRsinka5 sinka5 vss vss rppd w=0.5u l=7.7u
-XQsinka6 in basea sinka6 vss npn13G2 Nx=1
-XRsinka6 sinka6 vss vss rppd w=0.5u l=7.7u
-XQsinka7 in basea sinka7 vss npn13G2 Nx=1
-XRsinka7 sinka7 vss vss rppd w=0.5u l=7.7u
-XQsinka8 in basea sinka8 vss npn13G2 Nx=1
-XRsinka8 sinka8 vss vss rppd w=0.5u l=7.7u
-XQsinka9 in basea sinka9 vss npn13G2 Nx=1
-XRsinka9 sinka9 vss vss rppd w=0.5u l=7.7u
-XQsinka10 in basea sinka10 vss npn13G2 Nx=1
-XRsinka10 sinka10 vss vss rppd w=0.5u l=7.7u
-XQsinka11 in basea sinka11 vss npn13G2 Nx=1
-XRsinka11 sinka11 vss vss rppd w=0.5u l=7.7u
-XQsinka12 in basea sinka12 vss npn13G2 Nx=1
-XRsinka12 sinka12 vss vss rppd w=0.5u l=7.7u
-XQsinka13 in basea sinka13 vss npn13G2 Nx=1
-XRsinka13 sinka13 vss vss rppd w=0.5u l=7.7u
-XQsinka14 in basea sinka14 vss npn13G2 Nx=1
-XRsinka14 sinka14 vss vss rppd w=0.5u l=7.7u
-XQsinka15 in basea sinka15 vss npn13G2 Nx=1
-XRsinka15 sinka15 vss vss rppd w=0.5u l=7.7u
-XQsinka16 in basea sinka16 vss npn13G2 Nx=1
-XRsinka16 sinka16 vss vss rppd w=0.5u l=7.7u
+* The units share one emitter resistor, because what must match the copy is the sum of their areas.
+XQsinka1 in basea sinka vss npn13G2 Nx=1 $ sixteen units, 62.5 uA each at 1 mA
+XQsinka2 in basea sinka vss npn13G2 Nx=1
+XQsinka3 in basea sinka vss npn13G2 Nx=1
+XQsinka4 in basea sinka vss npn13G2 Nx=1
+XQsinka5 in basea sinka vss npn13G2 Nx=1
+XQsinka6 in basea sinka vss npn13G2 Nx=1
+XQsinka7 in basea sinka vss npn13G2 Nx=1
+XQsinka8 in basea sinka vss npn13G2 Nx=1
+XQsinka9 in basea sinka vss npn13G2 Nx=1
+XQsinka10 in basea sinka vss npn13G2 Nx=1
+XQsinka11 in basea sinka vss npn13G2 Nx=1
+XQsinka12 in basea sinka vss npn13G2 Nx=1
+XQsinka13 in basea sinka vss npn13G2 Nx=1
+XQsinka14 in basea sinka vss npn13G2 Nx=1
+XQsinka15 in basea sinka vss npn13G2 Nx=1
+XQsinka16 in basea sinka vss npn13G2 Nx=1
+XRsinka sinka vss vss rppd w=8u l=7.7u $ 250 ohm, 0.25 V at 1 mA, as much as the headroom at slow_hot allows
+
 * Sink B, from ind
-XQsinkb1 ind baseb sinkb1 vss npn13G2 Nx=1 $ as sink A, so both inputs see the same capacitance
-XRsinkb1 sinkb1 vss vss rppd w=0.5u l=7.7u
-XQsinkb2 ind baseb sinkb2 vss npn13G2 Nx=1
-XRsinkb2 sinkb2 vss vss rppd w=0.5u l=7.7u
-XQsinkb3 ind baseb sinkb3 vss npn13G2 Nx=1
-XRsinkb3 sinkb3 vss vss rppd w=0.5u l=7.7u
-XQsinkb4 ind baseb sinkb4 vss npn13G2 Nx=1
-XRsinkb4 sinkb4 vss vss rppd w=0.5u l=7.7u
-XQsinkb5 ind baseb sinkb5 vss npn13G2 Nx=1
-XRsinkb5 sinkb5 vss vss rppd w=0.5u l=7.7u
-XQsinkb6 ind baseb sinkb6 vss npn13G2 Nx=1
-XRsinkb6 sinkb6 vss vss rppd w=0.5u l=7.7u
-XQsinkb7 ind baseb sinkb7 vss npn13G2 Nx=1
-XRsinkb7 sinkb7 vss vss rppd w=0.5u l=7.7u
-XQsinkb8 ind baseb sinkb8 vss npn13G2 Nx=1
-XRsinkb8 sinkb8 vss vss rppd w=0.5u l=7.7u
-XQsinkb9 ind baseb sinkb9 vss npn13G2 Nx=1
-XRsinkb9 sinkb9 vss vss rppd w=0.5u l=7.7u
-XQsinkb10 ind baseb sinkb10 vss npn13G2 Nx=1
-XRsinkb10 sinkb10 vss vss rppd w=0.5u l=7.7u
-XQsinkb11 ind baseb sinkb11 vss npn13G2 Nx=1
-XRsinkb11 sinkb11 vss vss rppd w=0.5u l=7.7u
-XQsinkb12 ind baseb sinkb12 vss npn13G2 Nx=1
-XRsinkb12 sinkb12 vss vss rppd w=0.5u l=7.7u
-XQsinkb13 ind baseb sinkb13 vss npn13G2 Nx=1
-XRsinkb13 sinkb13 vss vss rppd w=0.5u l=7.7u
-XQsinkb14 ind baseb sinkb14 vss npn13G2 Nx=1
-XRsinkb14 sinkb14 vss vss rppd w=0.5u l=7.7u
-XQsinkb15 ind baseb sinkb15 vss npn13G2 Nx=1
-XRsinkb15 sinkb15 vss vss rppd w=0.5u l=7.7u
-XQsinkb16 ind baseb sinkb16 vss npn13G2 Nx=1
-XRsinkb16 sinkb16 vss vss rppd w=0.5u l=7.7u
+XQsinkb1 ind baseb sinkb vss npn13G2 Nx=1 $ as sink A, so both inputs see the same capacitance
+XQsinkb2 ind baseb sinkb vss npn13G2 Nx=1
+XQsinkb3 ind baseb sinkb vss npn13G2 Nx=1
+XQsinkb4 ind baseb sinkb vss npn13G2 Nx=1
+XQsinkb5 ind baseb sinkb vss npn13G2 Nx=1
+XQsinkb6 ind baseb sinkb vss npn13G2 Nx=1
+XQsinkb7 ind baseb sinkb vss npn13G2 Nx=1
+XQsinkb8 ind baseb sinkb vss npn13G2 Nx=1
+XQsinkb9 ind baseb sinkb vss npn13G2 Nx=1
+XQsinkb10 ind baseb sinkb vss npn13G2 Nx=1
+XQsinkb11 ind baseb sinkb vss npn13G2 Nx=1
+XQsinkb12 ind baseb sinkb vss npn13G2 Nx=1
+XQsinkb13 ind baseb sinkb vss npn13G2 Nx=1
+XQsinkb14 ind baseb sinkb vss npn13G2 Nx=1
+XQsinkb15 ind baseb sinkb vss npn13G2 Nx=1
+XQsinkb16 ind baseb sinkb vss npn13G2 Nx=1
+XRsinkb sinkb vss vss rppd w=8u l=7.7u
+
 * Signal strength
 * A copy of sink A, unit for unit, cascoded so that it sees about the VCE of sink A, then divided by ten.
 * Sixteen units a side hold the ratio within 10 % at 50 uA, where a unit's Vbe error is 7 % of its 38 mV.
-XQcopy1 copy basea copy1 vss npn13G2 Nx=1
-XRcopy1 copy1 vss vss rppd w=0.5u l=7.7u
-XQcopy2 copy basea copy2 vss npn13G2 Nx=1
-XRcopy2 copy2 vss vss rppd w=0.5u l=7.7u
-XQcopy3 copy basea copy3 vss npn13G2 Nx=1
-XRcopy3 copy3 vss vss rppd w=0.5u l=7.7u
-XQcopy4 copy basea copy4 vss npn13G2 Nx=1
-XRcopy4 copy4 vss vss rppd w=0.5u l=7.7u
-XQcopy5 copy basea copy5 vss npn13G2 Nx=1
-XRcopy5 copy5 vss vss rppd w=0.5u l=7.7u
-XQcopy6 copy basea copy6 vss npn13G2 Nx=1
-XRcopy6 copy6 vss vss rppd w=0.5u l=7.7u
-XQcopy7 copy basea copy7 vss npn13G2 Nx=1
-XRcopy7 copy7 vss vss rppd w=0.5u l=7.7u
-XQcopy8 copy basea copy8 vss npn13G2 Nx=1
-XRcopy8 copy8 vss vss rppd w=0.5u l=7.7u
-XQcopy9 copy basea copy9 vss npn13G2 Nx=1
-XRcopy9 copy9 vss vss rppd w=0.5u l=7.7u
-XQcopy10 copy basea copy10 vss npn13G2 Nx=1
-XRcopy10 copy10 vss vss rppd w=0.5u l=7.7u
-XQcopy11 copy basea copy11 vss npn13G2 Nx=1
-XRcopy11 copy11 vss vss rppd w=0.5u l=7.7u
-XQcopy12 copy basea copy12 vss npn13G2 Nx=1
-XRcopy12 copy12 vss vss rppd w=0.5u l=7.7u
-XQcopy13 copy basea copy13 vss npn13G2 Nx=1
-XRcopy13 copy13 vss vss rppd w=0.5u l=7.7u
-XQcopy14 copy basea copy14 vss npn13G2 Nx=1
-XRcopy14 copy14 vss vss rppd w=0.5u l=7.7u
-XQcopy15 copy basea copy15 vss npn13G2 Nx=1
-XRcopy15 copy15 vss vss rppd w=0.5u l=7.7u
-XQcopy16 copy basea copy16 vss npn13G2 Nx=1
-XRcopy16 copy16 vss vss rppd w=0.5u l=7.7u
+XQcopy1 copy basea copyemit vss npn13G2 Nx=1
+XQcopy2 copy basea copyemit vss npn13G2 Nx=1
+XQcopy3 copy basea copyemit vss npn13G2 Nx=1
+XQcopy4 copy basea copyemit vss npn13G2 Nx=1
+XQcopy5 copy basea copyemit vss npn13G2 Nx=1
+XQcopy6 copy basea copyemit vss npn13G2 Nx=1
+XQcopy7 copy basea copyemit vss npn13G2 Nx=1
+XQcopy8 copy basea copyemit vss npn13G2 Nx=1
+XQcopy9 copy basea copyemit vss npn13G2 Nx=1
+XQcopy10 copy basea copyemit vss npn13G2 Nx=1
+XQcopy11 copy basea copyemit vss npn13G2 Nx=1
+XQcopy12 copy basea copyemit vss npn13G2 Nx=1
+XQcopy13 copy basea copyemit vss npn13G2 Nx=1
+XQcopy14 copy basea copyemit vss npn13G2 Nx=1
+XQcopy15 copy basea copyemit vss npn13G2 Nx=1
+XQcopy16 copy basea copyemit vss npn13G2 Nx=1
+XRcopy copyemit vss vss rppd w=8u l=7.7u
 XQcascode mirror cascbase copy vss npn13G2 Nx=4
 XMcascref cascbase pbias vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5.6 uA
 XRcascref cascbase cascmid vss rppd w=0.5u l=57.7u $ 30 kohm, lifts the copy's collector near the level of in

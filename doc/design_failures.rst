@@ -299,10 +299,19 @@ Restore loop
 These entries come from building the restore loop on 2026-12-22, with ``signoff sim`` of the restore,
 restore_ac and top benches on the extracted core and the restore block's schematic.
 
-**Sinks' capacitance at the inputs.** Ten npn13G2 units on each input, with their wire, add 32 fF to
+**Sinks' capacitance at the inputs.** Ten npn13G2 units on each input, with their wire, added 32 fF to
 `in` and to `ind`, which took the bandwidth with the coil shorted from 6.20 to 5.53 GHz at tt and moved
-the ladder off its 150 fF. The TIA's input padding went from 84 to 51 fF, which brings both back (6.23
-GHz shorted, 10.33 GHz with the coil at tt), and the core was drawn again with the smaller pad.
+the ladder off its 150 fF. The TIA's input padding went from 84 to 51 fF, which brought both back (6.23
+GHz shorted, 10.33 GHz with the coil at tt), and the core was drawn again with the smaller pad. With 16
+units (below) the sinks add 50 fF and the pad is 33 fF.
+
+**rssi ratio at 50 uA.** With ten units a side and 2.5 kohm on each, the worst rssi error over 30
+samples was 10.06 % at tt, at 50 uA, where a unit's Vbe error is compared with only VT and about 12 mV
+across its resistor. The loop's own offset adds to it (2 mV at the output is 1.2 uA of sink current). 16
+units a side and a transconductor pair of twice the area gave 9.0 % at tt and 9.4 % at fast. The units
+of each sink now share one 250 ohm emitter resistor, which matches as well, because what sets the sum
+is the sum of the areas, and removes 45 resistors from every simulation of the analog top. That gave
+6.7 %, 5.7 % and 7.9 % at tt, slow and fast.
 
 **Drive starved by the base current.** In the first cut each drive node was a 114 kohm resistor fed by
 the split's surplus current, and the sinks' base current came out of that surplus. At slow_hot, where

@@ -278,21 +278,21 @@ calibration is done, so that the output's mean returns to zero, and it reports t
 signal-strength current on rssi.
 
 ```
- outp, outn --[ 200 kohm rhigh ]--> transconductor, 17 nA --> vint (12 pF) --> split, PMOS pair
+ outp, outn --[ 100 kohm rhigh ]--> transconductor, 15 nA --> vint (12 pF) --> split, PMOS pair
                                                                                  |           |
                                        restore_en low: vint held at vref         drive A     drive B
                                                                                  |           |
                                                                        20 kohm, 3 pF   20 kohm, 3 pF
                                                                                  |           |
- in  <-- sink A, ten npn13G2 units with 2.5 kohm each <--------------------------+           |
+ in  <-- sink A, 16 npn13G2 units over 250 ohm <--------------------------------+           |
   |                                                                              |           |
   |      copy of sink A, cascoded --> PMOS mirror, 10 to 1 --> rssi               |           |
- ind <-- sink B, ten units as sink A <-----------------------------------------------------+
+ ind <-- sink B, 16 units as sink A <-----------------------------------------------------+
 ```
 
-The loop senses outp and outn, where the calibration nulls the offset, through 200 kohm rhigh resistors
+The loop senses outp and outn, where the calibration nulls the offset, through 100 kohm rhigh resistors
 that keep the 10 GHz path unloaded. A weak-inversion PMOS pair integrates their difference into 12 pF.
-Its tail is 17 nA, cut from a bias current that goes as VT over rppd, so its transconductance does not
+Its tail is 15 nA, cut from a bias current that goes as VT over rppd, so its transconductance does not
 follow rsil. A degenerated PMOS pair (the split) compares vint with a reference near one Vbe and steers
 its tail between two drive nodes. Each drive node has a sink a tenth larger than half the tail, so both
 drives sit at vss near the balance point and come up one at a time. A positive output mean pulls vint
@@ -301,15 +301,16 @@ drive B, and sink B takes current out of `ind`, which moves the output the other
 alone in normal use, and B corrects a negative mean, for example after light was trimmed into the DAC
 by a calibration that was not dark. Each drive reaches its sink's bases through 20 kohm and 3 pF,
 which keeps the drive's noise out of the band and lets the drive node source the base current that a
-transconductor of 17 nA could not.
+transconductor of 15 nA could not.
 
-The sinks are ten degenerated npn13G2 units each, A from `in` and B from `ind`, so both inputs carry
-the same 32 fF, and the core's input padding was made smaller by that much. rssi is a unit-for-unit copy
-of sink A, whose collector is cascoded to sit near the level of `in`, divided by ten in a PMOS mirror
-and sourced into the user's resistor to vss. The ten units a side keep its ratio within the 10 % row on
-mismatch, because each unit's 2.5 mV Vbe error is about 6 % of the 38 mV that a unit has across VT and
-its emitter resistor at 50 uA. While restore_en is low, clear pulls vint to the split's reference, so
-both sinks are off during reset and calibration, and the loop is always enabled from that state.
+The sinks are 16 npn13G2 units each over one shared 250 ohm emitter resistor, A from `in` and B from
+`ind`, so both inputs carry the same 50 fF, and the core's input padding was made smaller by that much.
+rssi is a unit-for-unit copy of sink A, whose collector is cascoded to sit near the level of `in`,
+divided by ten in a PMOS mirror and sourced into the user's resistor to vss. What must match is the sum
+of the units' emitter areas in sink and copy. Each unit's 10 % area error is a Vbe error of about
+2.6 mV, 7 % of the 38 mV that a unit has across VT and the shared resistor at 50 uA, and 16 units a side
+bring that to about 2.4 % for the ratio. While restore_en is low, clear pulls vint to the split's
+reference, so both sinks are off during reset and calibration, and the loop is always enabled from that state.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -323,7 +324,7 @@ steers further, so the corner at 1 mA is only about two to three times the corne
 spread over corners comes mostly from the split. The restore block draws 0.30 mA from vdda at tt, and
 the copy adds as much current again as sink A carries, 30 uA at the benchmark signal.
 
-The settled state takes tens of microseconds to reach (the transconductor slews 17 nA into 12 pF), with
+The settled state takes tens of microseconds to reach (the transconductor slews 15 nA into 12 pF), with
 the logic clock running, so no CI bench can wait for it. The restore benches therefore take it from an
 operating point: the code is found by the dark calibration's successive-approximation search, one
 operating point a bit (the comparator's own offset, which the logic cancels by swapping, is left out),
@@ -471,7 +472,7 @@ CI run of 2026-12-22 (see CPU budget) gave SIGNOFF PASS with these results:
 | Differential transimpedance at 100 MHz, extracted (dBohm, at least 60) | 64.28 | 64.98 | 63.51 |
 | Planted layout fault | caught by LVS (xsig and xdum shorted) | | |
 
-In the CI run of 2026-12-22 the extraction gave 724 fF of wiring in total. On the nodes that set the bandwidth and the loop margins it
+In the CI run of 2026-12-22 at 17:35 the extraction gave 722 fF of wiring in total. On the nodes that set the bandwidth and the loop margins it
 is as follows. The figures count the kit cells' own terminal metal and the coupling inside a cell. On x
 the cells alone give about 3.6 fF (1.15 fF on the cascode's collector, 0.28 fF on each of the eight unit
 bases and 0.2 fF on RC's pin), and on col about 3.2 fF, so the wires we draw add about 5.5 fF on x and
@@ -481,8 +482,8 @@ bases and 0.2 fF on RC's pin), and on col about 3.2 fF, so the wires we draw add
 |---|---|---|
 | xsig, xdum (collector nodes) | 9.1, 9.2 | 4.5 to vss, 1.1 to each other, 0.9 to 1.3 to the emitters of Q3 and of the post-amplifier's inputs |
 | col of the signal and dummy half (cascode emitter) | 7.4, 7.9 | 3.8 and 4.3 to vss, 0.9 to each other |
-| in | 17.5 | 9.3 to vss, 2.2 to ind |
-| ind | 23.5 | 13.3 to vss (the replica's bottom plate), 2.2 to in |
+| in | 17.0 | 8.7 to vss, 2.2 to ind |
+| ind | 22.9 | 12.7 to vss (the replica's bottom plate), 2.2 to in |
 | fbsig, fbdum | 5.2, 5.0 | 3.7 and 3.5 to vss, 1.0 to each other |
 | outsig, outdum | 16.5, 16.2 | 6.8 and 6.7 to vss, 2.5 to the post-amplifier's tails, 2.3 to each other |
 | Follower emitters, signal and dummy (emitf) | 12.8, 16.2 | 5.1 to each other, 2.9 to vss |
