@@ -89,42 +89,45 @@ foreach bit 5 4 3 2 1 0
   end
 end
 
-* Loop running, average photocurrent in uA; the load is 10 kohm
+* Loop running, average photocurrent from 50 uA to 1 mA in steps of 50 uA; the load is 10 kohm
+* A DC sweep starts each point from the one before, which is much cheaper than an operating point each.
 alter vrestore dc = $high
-set worst = 0
-set ratios = ""
-echo "* average photocurrent (A), rssi current (A)" > rssi_sweep.txt
-foreach current 50 100 200 500 1000
-  alter vdrive dc = $current
-  op
-  set good = 0
-  strcmp unchanged $curplot $previous
-  if $unchanged ne 0
-    if length(v(rssi)) > 0
-      set good = 1
-    end
+dc vdrive 50 1000 50
+set good = 0
+strcmp unchanged $curplot $previous
+if $unchanged ne 0
+  if length(v(rssi)) = 20
+    set good = 1
   end
-  if $good = 0
-    set failed = 1
-  end
-  set previous = $curplot
-  let ratio = v(rssi) / 10k / ($current * 1u)
-  let error = abs(ratio / 0.1 - 1) * 100
-  if error > $worst
-    set worst = "$&error"
-  end
-  set ratios = "$ratios $&ratio"
-  let source = v(rssi) / 10k
-  let photocurrent = $current * 1u
-  echo "$&photocurrent $&source" >> rssi_sweep.txt
+end
+if $good = 0
+  set failed = 1
 end
 
-* Figure only from operating points that converged
+* Figure only from a sweep that reached every point
 if $failed = 0
-  echo "rssi_error_pct = $worst"
-  echo "note: rssi over the photocurrent at 50, 100, 200, 500 and 1000 uA:$ratios"
+  let photocurrent = (vector(20) + 1) * 50u
+  let source = v(rssi) / 10k
+  let ratio = source / photocurrent
+  let error = abs(ratio / 0.1 - 1) * 100
+  let worst = vecmax(error)
+  echo "rssi_error_pct = $&worst"
+  echo "* average photocurrent (A), rssi current (A)" > rssi_sweep.txt
+  let point = 0
+  while point < 20
+    let current = photocurrent[point]
+    let sourced = source[point]
+    echo "$&current $&sourced" >> rssi_sweep.txt
+    let point = point + 1
+  end
+  let at50 = ratio[0]
+  let at100 = ratio[1]
+  let at200 = ratio[3]
+  let at500 = ratio[9]
+  let at1000 = ratio[19]
+  echo "note: rssi over the photocurrent at 50, 100, 200, 500 and 1000 uA: $&at50 $&at100 $&at200 $&at500 $&at1000"
 else
-  echo "error: an operating point did not converge"
+  echo "error: an operating point or the sweep did not converge"
 end
 .endc
 .end
