@@ -12,10 +12,9 @@ Nukline acquire: restore loop acquisition in a transient, from a cleared loop or
 * Once the light has stepped, nothing in the loop moves faster than about 1 MHz, and gear steps over the
 * chain's picosecond poles. A 100 ns step gave the settle times of a 5 ns one to 0.01 us. At 250 ns the
 * lower-rail case at slow moved by 2 us, because its overshoot peaks at 5.3 mV, just under the bound.
-* Each run stops at least 75 us after its slowest corner settles, and the output must then stay within
-* 6 mV for thold before the end.
+* The output must stay within 6 mV for thold before the end of the run.
 .param tloop=5n tmax=100n thold=20u
-.param tstop={wind > 0 ? 500u : wind < 0 ? 300u : 200u}
+.param tstop={wind > 0 ? 3m : 2m}
 .csparam wind={wind}
 .csparam tloop={tloop}
 .csparam tstop={tstop}

@@ -347,3 +347,11 @@ whose 2.5 V BVCEO takes the whole 1.5 V across it at fast, and the same runs com
 point, at the edge where sink A turns on. At fast sink A then conducted about 7 uA during the dark
 calibration, which trimmed that current into the DAC, so with light on sink A carried the photocurrent
 and those 7 uA, and rssi read 15 % high at 50 uA. The clear holds vint at the balance point again.
+
+**Slow acquisition.** ``make acquire`` on 2026-12-22 at 20:30 UTC gave 195 to 456 us from a cleared loop
+and 445 to 1578 us from an integrator wound to a rail, against the tens of microseconds that the
+architecture expected. The transconductor's 15 nA into 12 pF slews at about 1.2 mV/us and less while it
+is only partly steered, vint crosses the band where both sinks are off before light is corrected, and a
+wound integrator first travels back across the split's range. The loop's rows are met, so the fix is
+open: a clamp on vint at the edges of the split's range and a transconductor whose tail grows with its
+input would shorten it without moving the corner.

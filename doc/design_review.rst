@@ -168,8 +168,9 @@ column are from the CI run of 2026-12-22 on the extracted core unless they say s
      - medium
      - The trim bench runs 30 samples and the top bench 5, so the worst of the 30 is usually not trimmed
        on transistors.
-     - A sample number gives the same draw in every deck, so the top bench runs the trim bench's 30
-       samples at every corner.
+     - A sample number gives the same draw in every deck, so the calibration bench (the top bench's
+       receiver and logic up to the end of calibration) runs the trim bench's 30 samples at every
+       corner.
      - Row offset_trimmed_30.
    * - 16
      - Signed offset and bandwidth-error figures could pass one-sided limits far out of range.
@@ -185,8 +186,8 @@ column are from the CI run of 2026-12-22 on the extracted core unless they say s
      - high
      - With a sigma of a few mV, five samples fall inside 6 mV untrimmed most of the time, so a
        disconnected DAC or one with a quarter of its current would pass.
-     - The top bench also runs with 15 uA pushed into and drawn from the input throughout, which needs
-       about 25 mV of correction in each direction.
+     - The calibration bench also runs with 15 uA pushed into and drawn from the input throughout,
+       which needs about 25 mV of correction in each direction.
      - Rows offset_bench_current and clip_bench_current at every corner.
    * - 18
      - No bench measures bandwidth and noise on the extracted core.

@@ -27,58 +27,78 @@ calibration logic is SystemVerilog cosimulated in ngspice.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-22 (see CPU budget), which ran `signoff run` on each
-configuration in `signoff/`. The ac, noise, loop, trim and top benches simulate the drawn core as Magic
-extracts it (capacitance only), with the bias block, the DAC, the comparator and the coil from their
-schematics; signoff's tables call such a mix "schematic", because not every block is drawn. The top rows
-run with 5 and with 30 fixed-seed mismatch samples at each corner. Corners are tt (2.5 V, 27 C), slow
-(ss, 2.375 V, -40 C, worst-case resistors, capacitors and HBTs, vddd 1.08 V) and fast (ff, 2.625 V,
-85 C, best case, vddd 1.32 V).
+The figures below come from the CI run of 2026-12-22 at 19:48 UTC (see CPU budget), which ran `signoff run`
+on each configuration in `signoff/`. The ac, noise, loop, calibration, trim, top and restore benches
+simulate the drawn core as Magic extracts it (capacitance only), with the bias block, the DAC, the
+comparator, the restore loop and the coil from their schematics; signoff's tables call such a mix
+"schematic", because not every block is drawn. The top rows run with 5 fixed-seed mismatch samples at
+each corner and the calibration rows with 30. Corners are tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C,
+worst-case resistors, capacitors and HBTs, vddd 1.08 V) and fast (ff, 2.625 V, 85 C, best case, vddd
+1.32 V).
 
 | Figure, extracted core | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Differential transimpedance at 100 MHz (dBohm) | at least 60 | 64.28 | 64.98 | 63.51 |
-| -3 dB bandwidth with the ladder (GHz) | at least 7 (stretch 9) | 10.32 | 9.97 | 10.69 |
-| -3 dB bandwidth with the coil shorted (GHz) | reported | 6.20 | 4.92 | 8.08 |
+| -3 dB bandwidth with the ladder (GHz) | at least 7 (stretch 9) | 10.31 | 9.93 | 10.69 |
+| -3 dB bandwidth with the coil shorted (GHz) | reported | 6.22 | 4.96 | 8.06 |
 | TIA input resistance at 100 MHz (ohm) | 85 to 115 (project row, open) | 104.2 | 122.7 | 86.4 |
-| Peaking over the 100 MHz value (dB) | stretch, at most 1.5 | 0.69 | 0.00 | 2.09 |
-| Group-delay variation, 100 MHz to 7 GHz (ps) | stretch, at most 20 | 20.3 | 10.6 | 31.8 |
-| Input-referred noise, 10 MHz to 10 GHz (uA rms) | at most 1.8 | 1.28 | 1.15 | 1.40 |
-| TIA loop phase margin, worst crossing, signal / dummy half (deg) | at least 50 | 63.1 / 87.1 | 73.6 / 92.3 | 56.3 / 82.1 |
-| Post-amplifier loop phase margin, differential (deg) | at least 50 | 98.6 | 94.4 | 101.3 |
+| Peaking over the 100 MHz value (dB) | stretch, at most 1.5 | 0.71 | 0.00 | 2.09 |
+| Group-delay variation, 100 MHz to 7 GHz (ps) | stretch, at most 20 | 20.5 | 10.9 | 31.8 |
+| Input-referred noise, 10 MHz to 10 GHz (uA rms) | at most 1.8 | 1.28 | 1.15 | 1.41 |
+| TIA loop phase margin, worst crossing, signal / dummy half (deg) | at least 50 | 63.7 / 87.2 | 74.0 / 92.3 | 57.0 / 82.2 |
+| Post-amplifier loop phase margin, differential (deg) | at least 50 | 98.3 | 94.1 | 101.1 |
 | Bias current after a 10 ns or 10 us supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
-| Untrimmed output offset over 30 samples (mV) | reported | -26.3 to 39.3 | -26.3 to 41.3 | -27.0 to 38.7 |
-| Trim reach, smallest over 30 samples (mV) | at least 10 (project row) | 26.5 | 18.9 | 32.2 |
-| Residual offset after calibration, worst of 30 samples (mV) | at most 6 | 1.91 | 1.61 | 2.03 |
-| Residual offset with 15 uA pushed in / drawn out (mV), clip output | at most 6, clip low | 0.30 / 1.91, 0 | 0.89 / 1.13, 0 | 1.00 / 1.37, 0 |
+| Untrimmed output offset over 30 samples (mV) | reported | -23.3 to 39.9 | -23.4 to 41.9 | -23.9 to 39.3 |
+| Trim reach, smallest over 30 samples (mV) | at least 10 (project row) | 25.9 | 18.3 | 31.6 |
+| Residual offset after calibration, worst of 30 samples (mV) | at most 6 | 1.51 | 1.59 | 1.41 |
+| Residual offset with 15 uA pushed in / drawn out (mV), clip output | at most 6, clip low | 0.30 / 1.92, 0 | 0.89 / 1.13, 0 | 1.00 / 1.38, 0 |
 | Calibration time after reset release (ns) | at most 1000 | 670 | 670 | 670 |
 | Bit errors on 127 bits of PRBS7, every sample | 0 | 0 | 0 | 0 |
-| Vertical eye, threshold at the mean, no mismatch (mV) | at least 30 at tt | 94.8 | | |
-| Power from both supplies while receiving (mW) | at most 50 at tt | 40.3 | | |
+| Vertical eye, threshold at the mean, no mismatch at tt, 5 samples elsewhere (mV) | at least 30 at tt | 94.7 | 102.0 to 104.2 | 85.7 to 87.4 |
+| Power from both supplies while receiving (mW) | at most 50 at tt | 41.0 | 31.6 to 32.4 | 52.1 to 53.3 |
 | Model -3 dB bandwidth against the transistors, error (%), model and extracted | at most 10 | 0.00001 | 0.00003 | 0.000003 |
-| Model eye opening at 1e-12, share of the swing (%), model | stretch, at least 50 | 57.1 | 63.5 | 48.6 |
-| Smallest Edwards-Sinsky factor mu1 of the coil and TIA, 10 MHz to 30 GHz, model | reported | 1.385 | 1.431 | 1.375 |
+| Model eye opening at 1e-12, share of the swing (%), model | stretch, at least 50 | 57.1 | 63.6 | 48.6 |
+| Smallest Edwards-Sinsky factor mu1 of the coil and TIA, 10 MHz to 30 GHz, model | reported | 1.387 | 1.433 | 1.377 |
+
+| Figure, restore loop | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Output mean at 30 uA / 1 mA, worst of 5 samples (mV) | at most 6 | 2.11 / 2.15 | 2.09 / 2.12 | 2.09 / 2.14 |
+| Output mean at 10 uA / dark after a calibration with 30 uA on, worst of 5 samples (mV) | at most 6 | 2.00 / 2.00 | 1.97 / 1.97 | 1.99 / 1.99 |
+| Low-frequency corner of Zt at 30 uA / 1 mA (kHz) | at most 100 | 10.9 / 28.2 | 13.2 / 25.0 | 5.1 / 33.2 |
+| Restore loop phase margin at 30 uA / 1 mA (deg) | at least 60 | 85.4 / 77.1 | 82.9 / 76.7 | 88.5 / 76.3 |
+| Transimpedance at 100 MHz, 30 uA sunk (dBohm) | at least 60 | 64.27 | 64.97 | 63.50 |
+| -3 dB bandwidth, 30 uA sunk (GHz) | at least 7 | 10.30 | 9.90 | 10.70 |
+| Input-referred noise, 30 uA sunk (uA rms) | at most 1.8 | 1.30 | 1.17 | 1.42 |
+| Bit errors, PRBS7 60 uA peak to peak on 30 uA, threshold at zero, 5 samples | 0 | 0 | 0 | 0 |
+| Bit errors, 500 uA peak to peak on 250 uA, threshold at zero | 0 | 0 | 0 | 0 |
+| Vertical eye at a zero threshold, 60 uA peak to peak, no mismatch (mV) | at least 30 at tt | 96.5 | | |
+| Bit errors / eye (mV), 1 mA and 2 mA peak to peak, threshold at zero | stretch | 0 / 1063, 0 / 967 | 0 / 886, 0 / 558 | 0 / 1128, 0 / 1097 |
+| rssi ratio error, 50 uA to 1 mA, worst of 30 samples (%) | at most 10 | 6.67 | 5.68 | 7.94 |
+| Model eye at 1e-12, PRBS31 over 2^20 bits with the loop's high-pass, threshold at zero (%) | stretch, at least 50 | 55.0 | 61.0 | 47.2 |
 
 | Figure, calibration logic (judged once) | Limit | Result |
 |---|---|---|
 | Testbench failures, RTL under Icarus | 0 | 0 |
 | Outputs unknown after reset, RTL under Icarus | 0 | 0 |
 | Routing violations after the stock OpenROAD flow | 0 | 0 |
-| Setup / hold slack at the slow corner with 5 % derate (ns) | at least 0 | 7.751 / 0.326 |
-| Setup / hold slack at the fast corner with 5 % derate (ns) | at least 0 | 8.956 / 0.110 |
+| Setup / hold slack at the slow corner with 5 % derate (ns) | at least 0 | 7.747 / 0.3045 |
+| Setup / hold slack at the fast corner with 5 % derate (ns) | at least 0 | 8.954 / 0.0998 |
 
-The four planted faults are caught in that run. Leaving out CF takes the TIA margin down to 23.0
+The five planted faults are caught in that run. Leaving out CF takes the TIA margin down to 24.0
 degrees at fast (pm_tia), the coil's loss netlisted across the coil instead of in series gives the
-model a bandwidth error of 43 to 109 % (model_bw), search B's decision left uninverted fails 56 checks
-of the logic testbench (logic_bench), and a dummy follower's base stub landing on its signal neighbour
-shorts xsig to xdum (LVS of the core). The datasheet (`doc/`) gives the characteristics over the
-corners, the model, the offset statistics and the main curves.
+model a bandwidth error of 43 to 107 % (model_bw), search B's decision left uninverted fails 56 checks
+of the logic testbench (logic_bench), a dummy follower's base stub landing on its signal neighbour
+shorts xsig to xdum (LVS of the core), and the restore loop's sense resistors crossed leave the output
+mean at 553 to 661 mV with 30 uA (restore_mean_30u, every sample at every corner). The datasheet
+(`doc/`) gives the characteristics over the corners, the model, the offset statistics and the main
+curves.
 
 The untrimmed offset has a sigma of 9.9 mV at tt, 9.6 mV at slow and 10.4 mV at fast with every unit
-transistor drawing its own mismatch (`make offset-table`, schematic, 30 samples). The extracted core
-gives 16.6, 16.6 and 17.2 mV over its 30 samples, because the extraction merges units that
-share all three nets into one device, which the kit's model gives a single draw (listed in
-`signoff/pending` as a limit of the tool). The trim rows are met on that pessimistic netlist too.
+transistor drawing its own mismatch (`make offset-table`, schematic, 30 samples, before the restore
+loop was added, which is cleared during calibration). The extracted core gives a wider spread over its
+30 samples, because the extraction merges units that share all three nets into one device, which the
+kit's model gives a single draw (listed in `signoff/pending` as a limit of the tool). The trim rows are
+met on that pessimistic netlist too.
 
 The transimpedance follows rppd rather than rsil, because the post-amplifier's loads and feedback are
 rppd over rsil degeneration. The input resistance still follows RF over the process and temperature
@@ -87,26 +107,26 @@ three attempts). Where it is low, at fast, the ladder peaks by 2.1 dB.
 
 At the five crossings (`signoff/crossings.toml`, the same CI run, extracted core):
 
-| Crossing | zt (dBohm) | bw (GHz) | Rin (ohm) | Noise (uA) | TIA margin (deg) | Post-amp margin (deg) | Trim reach, 10 samples (mV) | Model eye (%) |
-|---|---|---|---|---|---|---|---|---|
-| cold_crossed | 63.10 | 10.82 | 100.0 | 1.32 | 69.1 | 94.1 | 16.3 | 52.9 |
-| hot_crossed | 65.05 | 9.31 | 124.2 | 1.19 | 63.6 | 103.4 | 31.7 | 62.2 |
-| slow_hot | 64.45 | 7.83 | 141.0 | 1.25 | 68.1 | 108.7 | 25.0 | 62.9 |
-| fast_hot_low | 63.38 | 10.53 | 99.0 | 1.37 | 60.0 | 101.4 | 32.9 | 51.2 |
-| fast_cold | 64.00 | 11.01 | 74.8 | 1.24 | 66.1 | 89.1 | 26.0 | 49.7 |
+| Crossing | zt (dBohm) | bw (GHz) | Rin (ohm) | Noise (uA) | TIA margin (deg) | Post-amp margin (deg) | Trim reach, 10 samples (mV) | Model eye (%) | Restore corner, 30 uA / 1 mA (kHz) | Restore margin, 30 uA / 1 mA (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| cold_crossed | 63.10 | 10.86 | 100.0 | 1.33 | 71.6 | 93.9 | 15.7 | 52.9 | 17.1 / 37.0 | 83.0 / 74.4 |
+| hot_crossed | 65.05 | 9.22 | 124.2 | 1.19 | 62.1 | 103.2 | 31.2 | 62.1 | 4.7 / 19.1 | 88.0 / 80.6 |
+| slow_hot | 64.45 | 7.84 | 141.0 | 1.25 | 69.7 | 108.5 | 24.5 | 62.9 | 3.6 / 5.4 | 88.6 / 88.6 |
+| fast_hot_low | 63.38 | 10.53 | 99.0 | 1.37 | 60.8 | 101.2 | 32.3 | 51.2 | 5.1 / 32.7 | 88.5 / 76.4 |
+| fast_cold | 64.00 | 11.00 | 74.8 | 1.24 | 66.3 | 88.8 | 25.4 | 49.7 | 21.5 / 52.4 | 80.6 / 66.2 |
 
 The model's bandwidth agrees with the transistors' to within 0.001 % at every crossing.
 
 `make crossings` runs the whole receiver once at each crossing, outside CI (extracted core, no mismatch,
-2026-12-22):
+2026-12-22 at 20:30 UTC, with the restore loop enabled after calibration):
 
 | Crossing | Residual offset (mV) | Calibration (ns) | Bit errors | Eye (mV) | Power (mW) |
 |---|---|---|---|---|---|
-| cold_crossed | 1.08 | 670 | 0 | 82.7 | 40.6 |
-| hot_crossed | 1.08 | 670 | 0 | 103.9 | 32.4 |
-| slow_hot | 1.00 | 670 | 0 | 96.1 | 31.5 |
-| fast_hot_low | 1.17 | 670 | 0 | 85.5 | 42.0 |
-| fast_cold | 1.24 | 670 | 0 | 91.1 | 53.5 |
+| cold_crossed | 1.08 | 670 | 0 | 82.6 | 41.3 |
+| hot_crossed | 1.08 | 670 | 0 | 103.6 | 33.1 |
+| slow_hot | 1.00 | 670 | 0 | 96.7 | 32.3 |
+| fast_hot_low | 1.17 | 670 | 0 | 85.3 | 42.9 |
+| fast_cold | 1.24 | 670 | 0 | 90.7 | 54.3 |
 
 How the model, the logic testbench and the flow work is told under Model, Calibration logic and Logic
 flow. The design failures met so far are in the design-failure notes (`doc/`), and the reviews of the
@@ -142,8 +162,16 @@ Beside the locked rows, `signoff/nukline.toml` holds rows of the project's own t
 input resistance window (85 to 115 ohm), the trim reach (the output at least 10 mV past zero at code 0
 and at code 63 on 30 samples), the residual offset on those same 30 samples, and the residual offset and
 clip output with 15 uA pushed into or drawn from the input. Peaking and group-delay variation are stretch
-rows. A sample number gives the same mismatch draw in every deck, so the trim and top benches see the
-same 30 circuits.
+rows. A sample number gives the same mismatch draw in every deck, so the trim and calibration benches
+see the same 30 circuits. The calibration bench is the top bench's receiver and logic, dark, run up to
+the end of calibration with reset released at 220 ns instead of 500 ns, because these rows need no
+PRBS. It gives the same residuals as the top bench (1.9151 mV with 15 uA drawn out at tt in both).
+
+The restore loop's rows are the project's own too, each at every corner: the output mean at 30 uA and
+1 mA and after a calibration with 30 uA on (5 samples), the low-frequency corner and the loop's margin
+at 30 uA and 1 mA (also at the five crossings), the transimpedance, bandwidth and noise with 30 uA
+sunk, PRBS7 with the threshold at zero at 60 uA (5 samples) and 500 uA peak to peak, its eye at tt, and
+the rssi ratio (30 samples). 1 and 2 mA peak to peak and the model's PRBS31 eye are stretch rows.
 
 `signoff/core.toml` signs off the drawn core alone (DRC, LVS, extraction, the core_ac row and a planted
 layout fault, see Layout). `signoff/crossings.toml` runs the short benches and the model at five
@@ -262,7 +290,7 @@ package that the specification names, and it is served.
 | Calibration logic | rtl/cal_logic.sv | clk rst_n cmp code[5:0] swap cmp_en done clip restore_en | |
 
 The currents are those each block is sized for. The dc bench (`make dc`, schematic, tt, 2026-12-22)
-gives 16.0 mA from vdda in all. The analog top joins each loop's break ports (`afe`), and also exists with them open (`afe_open`) for the
+gives 16.0 mA from vdda in all, before the restore loop, which adds 0.30 mA with the loop cleared. The analog top joins each loop's break ports (`afe`), and also exists with them open (`afe_open`) for the
 loop and restore_ac benches. Kit standard cells on vddd buffer every logic signal between the logic and the analog
 blocks. The benches are in `benches/`, with the photodiode model (150 fF, 10 ohm, 10 nA dark current)
 and the generated PRBS7 drive. `measure/` holds the eye, bit-error and phase-margin measurements that
@@ -320,12 +348,17 @@ reference, so both sinks are off during reset and calibration, and the loop is a
 
 The loop's corner is Gm Zt gm_s/(2 pi C) times the split's gain, where gm_s is the sinks'
 transconductance. The sinks' transconductance grows with the current while the split's gain falls as it
-steers further, so the corner at 1 mA is only about two to three times the corner at 30 uA, and the
+steers further, so the corner at 1 mA is two to seven times the corner at 30 uA, and the
 spread over corners comes mostly from the split. The restore block draws 0.30 mA from vdda at tt, and
 the copy adds as much current again as sink A carries, 30 uA at the benchmark signal.
 
-The settled state takes tens of microseconds to reach (the transconductor slews 15 nA into 12 pF), with
-the logic clock running, so no CI bench can wait for it. The restore benches therefore take it from an
+The restore bench prints the VCE of sink A, of the copy and of the copy's cascode at 1 mA. In the CI
+run of 2026-12-22 at 19:48 UTC they were 0.59 to 0.65, 0.42 to 0.49 and 0.49 to 1.03 V over every
+sample and corner, below the 1.5 V that npn13G2 allows. The bias transistor, whose collector sits near
+1.5 V above its emitter at fast, is an npn13G2v.
+
+The settled state takes hundreds of microseconds to reach (the transconductor slews 15 nA into 12 pF),
+with the logic clock running, so no CI bench can wait for it. The restore benches therefore take it from an
 operating point: the code is found by the dark calibration's successive-approximation search, one
 operating point a bit (the comparator's own offset, which the logic cancels by swapping, is left out),
 then restore_en goes high through the kit's buffer and the average photocurrent is a DC drive. Each
@@ -338,10 +371,29 @@ bench fails when an operating point does not converge.
 | restore_prbs | PRBS7 at 10 Gb/s from the settled point, the drive's mean equal to the DC current, threshold at zero | bit_errors, eye_mv, mean_mv |
 | rssi | dark calibration, then the loop from 50 uA to 1 mA | rssi_error_pct, the worst of abs(I(rssi)/I - 0.1)/0.1 |
 | acquire (outside CI) | transients of the loop's acquisition | settle_us |
+| calibration | the top bench's receiver and logic, dark, up to the end of calibration | offset_trimmed_mv, clip, cal_time_ns (the rows on 30 samples and with bench currents) |
 
 The calibration with 30 uA on finds the code that a part calibrated in the light would hold, about 24
 codes above its dark code (30 uA over a step of 1.27 uA at the DAC's differential output). With that
 code and 10 uA or no light, sink B must take up to 36 uA from `ind`.
+
+`make acquire` (`benches/acquire.sp`) times the acquisition in transients outside CI: from a cleared
+loop in the dark, enabled together with a step of light, and from an integrator held at either rail
+with 30 uA on. It prints the time after which the output stays within 6 mV of zero. On 2026-12-22 at
+20:30 UTC (extracted core, restore block schematic, no mismatch) it gave:
+
+| Start | tt | slow | fast |
+|---|---|---|---|
+| Cleared, step to 30 uA (us) | 348 | 420 | 281 |
+| Cleared, step to 1 mA (us) | 296 | 456 | 195 |
+| Integrator at its lower rail, 30 uA (us) | 633 | 1011 | 445 |
+| Integrator at its upper rail, 30 uA (us) | 1231 | 1578 | 941 |
+
+This is several times slower than the architecture expected, and it is recorded as a design failure: the
+transconductor slews 15 nA into 12 pF, and vint starts in the middle of the band where neither sink
+conducts. Holding vint nearer sink A's edge during clear was tried and trims sink A's current into the
+DAC at fast. A clamp that keeps vint within the split's range, and a transconductor whose tail grows
+with its input, would shorten it without changing the loop's small-signal corner.
 
 ## Calibration logic
 
@@ -464,7 +516,7 @@ drives the extracted core from the photodiode model and the coil, with its loops
 block and offset DAC at code 32, the idle comparator and 50 fF on each output. It also plants a layout
 fault (`tests/faults/follower_base_on_neighbour.patch`), a base stub of a dummy follower unit that lands
 on the signal unit beside it. The core is 167.1 x 166.2 um, and `signoff run signoff/core.toml` in the
-CI run of 2026-12-22 (see CPU budget) gave SIGNOFF PASS with these results:
+CI run of 2026-12-22 at 19:48 UTC (see CPU budget) gave SIGNOFF PASS with these results:
 
 | Check or row | tt | slow | fast |
 |---|---|---|---|
@@ -472,7 +524,7 @@ CI run of 2026-12-22 (see CPU budget) gave SIGNOFF PASS with these results:
 | Differential transimpedance at 100 MHz, extracted (dBohm, at least 60) | 64.28 | 64.98 | 63.51 |
 | Planted layout fault | caught by LVS (xsig and xdum shorted) | | |
 
-In the CI run of 2026-12-22 at 17:35 the extraction gave 722 fF of wiring in total. On the nodes that set the bandwidth and the loop margins it
+In the CI run of 2026-12-22 at 19:48 UTC the extraction gave 722 fF of wiring in total. On the nodes that set the bandwidth and the loop margins it
 is as follows. The figures count the kit cells' own terminal metal and the coupling inside a cell. On x
 the cells alone give about 3.6 fF (1.15 fF on the cascode's collector, 0.28 fF on each of the eight unit
 bases and 0.2 fF on RC's pin), and on col about 3.2 fF, so the wires we draw add about 5.5 fF on x and
@@ -524,7 +576,7 @@ against these slacks.
 
 The flow's five figures in the Results table come from the CI run, from the routed layout with the
 flow's extracted parasitics. The bench has no corners of its own, so signoff lists them at tt. That run
-routed the logic before it had restore_en.
+routed the logic with restore_en and gave the same figures as the run of `make flow` below.
 
 The figures below come from a run of `make flow` on 2026-12-22, outside CI, on the logic with
 restore_en. It gave 0 routing violations, setup and hold slacks of 7.7470 and 0.3045 ns at slow and
@@ -550,12 +602,18 @@ core, which is what nproc reports inside signoff's run, and in the `make flow` r
 
 ## CPU budget
 
-The whole of `.ci/run` on a clean clone, with an empty HOME, took 1503 s (25.1 minutes) of wall time
-on 8 cores in the CI run of 2026-12-22. The run before it, whose figures were the same but for core_ac
-in the third decimal, took 1475 s and 175 CPU-minutes of user time. Each ended
-SIGNOFF PASS for the core, and SIGNOFF OPEN for the front end and the crossings with only the items of
-`signoff/pending` open. Most of it is the top bench: about 100 runs of 60 to 80 CPU-seconds each on the
-extracted core (30 samples and the bench-current runs at three corners), within the 3 CPU-minutes
-allowed for one run. The other benches take 3 to 12 CPU-seconds a run, the trim bench about 2, the
-model about 8 a corner, and the core's DRC, LVS and extraction about 10 seconds. The OpenROAD flow and
-its two timing runs took 100 s on one core.
+The whole of `.ci/run` on a clean clone, with an empty HOME, `../shared` beside it and matplotlib not
+installed beforehand, took 1618 s (27.0 minutes) of wall time on 8 cores in the CI run of 2026-12-22 at
+19:48 UTC. It ended SIGNOFF PASS for the core, and SIGNOFF OPEN for the front end and the crossings with
+only the items of `signoff/pending` open. `make test` runs the three configurations and the unit tests
+side by side. Most of the time is the circuit with the calibration logic: 16 top runs of about 80
+CPU-seconds and 96 calibration runs of about 50 on the extracted core with the restore loop, within the
+3 CPU-minutes allowed for one run. The rssi bench takes about 14 CPU-seconds a run (90 runs), the
+restore bench about 23 (15 runs, and 15 more for its planted fault), restore_prbs about 30, the other
+benches 3 to 12, the model about 30 a corner with its PRBS31 eye, and the core's DRC, LVS and extraction
+about 10 seconds.
+
+The restore loop's 48 HBTs added about 40 % to every run of the analog top (82 against 58 CPU-seconds
+for the top bench at tt with the block left out). Two earlier CI runs
+that day, before the calibration bench and the rssi bench's DC sweep, took 1931 and 2195 s, so the
+rows on 30 samples and with bench currents moved to the calibration bench, which stops before the PRBS.

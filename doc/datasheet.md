@@ -111,36 +111,36 @@ cmp_en fall and done stays low until the next reset.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of 2026-12-22, `signoff run` on `signoff/nukline.toml`, at
+Every figure below comes from the CI run of 2026-12-22 at 19:48 UTC, `signoff run` on `signoff/nukline.toml`, at
 the three corners: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C, worst-case rsil, rppd, cmim and HBTs,
 vddd 1.08 V) and fast (ff, 2.625 V, 85 C, best case, vddd 1.32 V). Min and max are the extremes over
 the three corners, with the corner that gives each, and typ is tt. Source says what was simulated.
 Extracted means the drawn core as Magic extracts it (capacitance only) with the bias block, DAC,
-comparator and coil from their schematics. signoff's own tables call that mix "schematic", because
+comparator, restore loop and coil from their schematics. signoff's own tables call that mix "schematic", because
 not every block is drawn.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | Differential transimpedance | 100 MHz | 63.51 (fast) | 64.28 | 64.98 (slow) | dBohm | at least 60 | extracted, ac |
-| -3 dB bandwidth | with the ladder | 9.97 (slow) | 10.32 | 10.69 (fast) | GHz | at least 7 (stretch 9) | extracted, ac |
-| -3 dB bandwidth | coil shorted | 4.92 (slow) | 6.20 | 8.08 (fast) | GHz | reported | extracted, ac |
-| Peaking over the 100 MHz value | with the ladder | 0.00 (slow) | 0.69 | 2.09 (fast) | dB | stretch, at most 1.5 | extracted, ac |
-| Group-delay variation | 100 MHz to 7 GHz | 10.6 (slow) | 20.3 | 31.8 (fast) | ps | stretch, at most 20 | extracted, ac |
+| -3 dB bandwidth | with the ladder | 9.93 (slow) | 10.31 | 10.69 (fast) | GHz | at least 7 (stretch 9) | extracted, ac |
+| -3 dB bandwidth | coil shorted | 4.96 (slow) | 6.22 | 8.06 (fast) | GHz | reported | extracted, ac |
+| Peaking over the 100 MHz value | with the ladder | 0.00 (slow) | 0.71 | 2.09 (fast) | dB | stretch, at most 1.5 | extracted, ac |
+| Group-delay variation | 100 MHz to 7 GHz | 10.9 (slow) | 20.5 | 31.8 (fast) | ps | stretch, at most 20 | extracted, ac |
 | TIA input resistance | 100 MHz | 86.4 (fast) | 104.2 | 122.7 (slow) | ohm | 85 to 115, project row, open | extracted, ac |
-| Input-referred noise | 10 MHz to 10 GHz | 1.15 (slow) | 1.28 | 1.40 (fast) | uA rms | at most 1.8 | extracted, noise |
-| TIA loop phase margin, signal half | smallest over its 0 dB crossings | 56.3 (fast) | 63.1 | 73.6 (slow) | deg | at least 50 | extracted, loop |
-| TIA loop phase margin, dummy half | smallest over its 0 dB crossings | 82.1 (fast) | 87.1 | 92.3 (slow) | deg | at least 50 | extracted, loop |
-| Post-amplifier loop phase margin | differential | 94.4 (slow) | 98.6 | 101.3 (fast) | deg | at least 50 | extracted, loop |
+| Input-referred noise | 10 MHz to 10 GHz | 1.15 (slow) | 1.28 | 1.41 (fast) | uA rms | at most 1.8 | extracted, noise |
+| TIA loop phase margin, signal half | smallest over its 0 dB crossings | 57.0 (fast) | 63.7 | 74.0 (slow) | deg | at least 50 | extracted, loop |
+| TIA loop phase margin, dummy half | smallest over its 0 dB crossings | 82.2 (fast) | 87.2 | 92.3 (slow) | deg | at least 50 | extracted, loop |
+| Post-amplifier loop phase margin | differential | 94.1 (slow) | 98.3 | 101.1 (fast) | deg | at least 50 | extracted, loop |
 | Bias current after a supply ramp, over its operating point | 10 ns and 10 us ramps | 1.000 | 1.000 | 1.000 | | 0.95 to 1.05 | extracted, startup |
 | DAC step at the output | codes 0 and 63 | 1.99 (slow) | 2.17 | 2.34 (fast) | mV | | extracted, model bench |
 | DAC range at the output | code 0 / code 63 | +/-62.6 (slow) | +/-68.5 | +/-73.7 (fast) | mV | | extracted, model bench |
-| Calibration time | after reset release | 670 | 670 | 670 | ns | at most 1000 | extracted, top, 30 samples |
-| Bit errors | 127 bits of PRBS7, 60 uA pp | 0 | 0 | 0 | | 0 | extracted, top, 30 samples |
-| Vertical eye, threshold at the mean | 60 uA pp, no noise | 84.2 (fast) | 94.8 | 105.2 (slow) | mV | at least 30 at tt | extracted, top |
-| Power from both supplies | receiving, after calibration | 30.3 (slow) | 40.3 | 52.6 (fast) | mW | at most 50 at tt | extracted, top |
+| Calibration time | after reset release | 670 | 670 | 670 | ns | at most 1000 | extracted, calibration, 30 samples |
+| Bit errors | 127 bits of PRBS7, 60 uA pp | 0 | 0 | 0 | | 0 | extracted, top, 5 samples |
+| Vertical eye, threshold at the mean | 60 uA pp, no noise | 85.7 (fast) | 94.7 | 104.2 (slow) | mV | at least 30 at tt | extracted, top |
+| Power from both supplies | receiving, after calibration | 31.6 (slow) | 41.0 | 53.3 (fast) | mW | at most 50 at tt | extracted, top |
 
 The eye and power at tt are the run without mismatch. At slow and fast they are the extremes over the
-30 mismatch samples, because the top bench runs there with samples only. The eye comes from a
+5 mismatch samples, because the top bench runs there with samples only. The eye comes from a
 transient, in which ngspice's devices make no noise, so it is the opening before noise.
 
 The input resistance leaves the project's 85 to 115 ohm window at slow. It goes as (RF + RLS)/(1 + A0).
@@ -149,24 +149,25 @@ VT times RF over a 2.8 to 1 range, while the headroom across RC spans only 0.44 
 design-failure notes give the analysis and three attempts. Where Rin is
 low, at fast, the ladder peaks by 2.1 dB and the group delay varies by 32 ps.
 
-Power reaches 52.6 mW at fast, above the 50 mW that the architecture budgets for the worst corner.
-The specification limits power at tt alone, where it is 40.3 mW.
+Power reaches 53.3 mW at fast, above the 50 mW that the architecture budgets for the worst corner.
+The specification limits power at tt alone, where it is 41.0 mW with the restore loop.
 
 ## Offset before and after trim
 
-The top bench calibrates each of 30 fixed-seed mismatch samples at every corner and then receives
-PRBS7. A sample number gives the same mismatch draw in the trim and top benches, so the trim reach and
-the residual below belong to the same 30 circuits.
+The calibration bench (the top bench's receiver and logic, dark, up to the end of calibration)
+calibrates each of 30 fixed-seed mismatch samples at every corner. A sample number gives the same
+mismatch draw in the trim and calibration benches, so the trim reach and the residual below belong to
+the same 30 circuits. The figures are from the CI run of 2026-12-22 at 19:48 UTC.
 
 | Figure, 30 samples | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Untrimmed offset, range (mV) | -26.3 to 39.3 | -26.3 to 41.3 | -27.0 to 38.7 | reported | extracted, top |
-| Untrimmed offset, sigma (mV) | 16.6 | 16.6 | 17.2 | reported | extracted, top |
-| Untrimmed offset, sigma with every unit drawn apart (mV) | 9.9 | 9.6 | 10.4 | reported | schematic, `make offset-table` |
-| Trim reach, smallest (mV) | 26.5 | 18.9 | 32.2 | at least 10, project row | extracted, trim |
-| Residual after calibration, worst (mV) | 1.91 | 1.61 | 2.03 | at most 6 | extracted, top |
-| Residual with 15 uA pushed in / drawn out (mV) | 0.30 / 1.91 | 0.89 / 1.13 | 1.00 / 1.37 | at most 6, project row | extracted, top |
-| Clip with 15 uA pushed in or drawn out | 0 | 0 | 0 | 0, project row | extracted, top |
+| Untrimmed offset, range (mV) | -23.3 to 39.9 | -23.4 to 41.9 | -23.9 to 39.3 | reported | extracted, calibration |
+| Untrimmed offset, sigma (mV) | 16.2 | 16.2 | 16.8 | reported | extracted, calibration |
+| Untrimmed offset, sigma with every unit drawn apart (mV) | 9.9 | 9.6 | 10.4 | reported | schematic, `make offset-table`, before the restore loop |
+| Trim reach, smallest (mV) | 25.9 | 18.3 | 31.6 | at least 10, project row | extracted, trim |
+| Residual after calibration, worst (mV) | 1.51 | 1.59 | 1.41 | at most 6 | extracted, calibration |
+| Residual with 15 uA pushed in / drawn out (mV) | 0.30 / 1.92 | 0.89 / 1.13 | 1.00 / 1.38 | at most 6, project row | extracted, calibration |
+| Clip with 15 uA pushed in or drawn out | 0 | 0 | 0 | 0, project row | extracted, calibration |
 
 The trim reach is how far the DAC can push the output past zero, the smaller of the output at code 0
 and minus the output at code 63. The extracted core shows a larger sigma than the schematic because
@@ -174,6 +175,86 @@ Magic merges the four unit transistors of Q3 and of the post-amplifier's pairs i
 the kit's mismatch model then gives a single draw. The schematic figure, with every unit drawing its
 own mismatch, is the one to expect from silicon. The trim rows are met on the pessimistic extraction
 as well.
+
+## Restore loop and signal strength
+
+Once done rises, restore_en lets the restore loop run. It senses the differential output through
+100 kohm rhigh resistors, integrates it in a weak-inversion transconductor (15 nA of tail into 12 pF),
+and steers a PMOS pair's tail into one of two drive nodes. Each drive reaches a sink of 16 npn13G2
+units over a shared 250 ohm emitter resistor through 20 kohm and 3 pF: sink A takes the average
+photocurrent out of `in`, and sink B takes current out of the dummy input when the output's mean is
+negative. Both sinks are off while restore_en is low. rssi is a unit-for-unit copy of sink A, cascoded
+and divided by ten in a PMOS mirror, sourced into a resistor to vss. The block draws 0.30 mA from vdda
+at tt, and the copy as much again as sink A carries.
+
+The loop's state takes tens of microseconds to settle, so its rows take it from an operating point: the
+code of a dark calibration (found by a successive-approximation search of operating points, without
+the comparator's offset), restore_en high and the average photocurrent as DC. The PRBS runs start from
+that point with a drive whose mean equals the DC current, and the decision threshold is zero.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Output mean, 30 uA | worst of 5 samples | 2.09 (slow) | 2.11 | 2.11 (tt) | mV | at most 6 | extracted, restore |
+| Output mean, 1 mA | worst of 5 samples | 2.12 (slow) | 2.15 | 2.15 (tt) | mV | at most 6 | extracted, restore |
+| Output mean at 10 uA / dark after a calibration with 30 uA on | worst of 5 samples | 1.97 / 1.97 (slow) | 2.00 / 2.00 | 2.00 / 2.00 (tt) | mV | at most 6 | extracted, restore |
+| Low-frequency corner of Zt | 30 uA | 5.1 (fast) | 10.9 | 13.2 (slow) | kHz | at most 100 | extracted, restore_ac |
+| Low-frequency corner of Zt | 1 mA | 25.0 (slow) | 28.2 | 33.2 (fast) | kHz | at most 100 | extracted, restore_ac |
+| Restore loop phase margin | 30 uA | 82.9 (slow) | 85.4 | 88.5 (fast) | deg | at least 60 | extracted, restore_ac |
+| Restore loop phase margin | 1 mA | 76.3 (fast) | 77.1 | 77.1 (tt) | deg | at least 60 | extracted, restore_ac |
+| Transimpedance at 100 MHz | 30 uA sunk | 63.50 (fast) | 64.27 | 64.97 (slow) | dBohm | at least 60 | extracted, restore_ac |
+| -3 dB bandwidth | 30 uA sunk | 9.90 (slow) | 10.30 | 10.70 (fast) | GHz | at least 7 | extracted, restore_ac |
+| Input-referred noise, 10 MHz to 10 GHz | 30 uA sunk | 1.17 (slow) | 1.30 | 1.42 (fast) | uA rms | at most 1.8 | extracted, restore_ac |
+| Input-referred noise, 10 MHz to 10 GHz | 1 mA sunk | 1.24 (slow) | 1.40 | 1.56 (fast) | uA rms | | extracted, restore_ac |
+| Bit errors, threshold at zero | PRBS7, 60 uA pp on 30 uA, 5 samples | 0 | 0 | 0 | | 0 | extracted, restore_prbs |
+| Bit errors, threshold at zero | 500 uA pp on 250 uA | 0 | 0 | 0 | | 0 | extracted, restore_prbs |
+| Vertical eye, threshold at zero | 60 uA pp, no mismatch | | 96.5 | | mV | at least 30 at tt | extracted, restore_prbs |
+| Bit errors, threshold at zero | 1 mA and 2 mA pp | 0 | 0 | 0 | | stretch | extracted, restore_prbs |
+| Vertical eye, threshold at zero | 2 mA pp | 558 (slow) | 967 | 1097 (fast) | mV | stretch, reported | extracted, restore_prbs |
+| rssi over the average photocurrent | | | 0.1 | | A/A | | design |
+| rssi ratio error, 50 uA to 1 mA | worst of 30 samples | 5.68 (slow) | 6.67 | 7.94 (fast) | % | at most 10 | extracted, rssi |
+
+The output mean is the loop's own offset, mostly the transconductor pair's, which a slicer at zero
+sees directly. The low-frequency corner rises with the photocurrent, because the sinks'
+transconductance grows with it, and it is highest at fast_cold (52.4 kHz at 1 mA, with
+66.2 degrees of margin). Without gain control the chain still receives 2 mA peak to peak with no
+errors, but the signal half's level shift leaves its range, the eye closes to 558 mV at slow and
+the output's mean moves by tens of millivolts. Gain control is later work.
+
+Over the crossings (`signoff/crossings.toml`, same run, no mismatch):
+
+| Crossing | Corner at 30 uA / 1 mA (kHz) | Loop margin at 30 uA / 1 mA (deg) |
+|---|---|---|
+| cold_crossed | 17.1 / 37.0 | 83.0 / 74.4 |
+| hot_crossed | 4.7 / 19.1 | 88.0 / 80.6 |
+| slow_hot | 3.6 / 5.4 | 88.6 / 88.6 |
+| fast_hot_low | 5.1 / 32.7 | 88.5 / 76.4 |
+| fast_cold | 21.5 / 52.4 | 80.6 / 66.2 |
+
+`make acquire` times the loop's acquisition in a transient, outside CI (extracted core, restore block
+schematic, no mismatch, `make acquire` on 2026-12-22 at 20:30 UTC):
+
+| Start | tt | slow | fast |
+|---|---|---|---|
+| Loop cleared and dark, then enabled with a step to 30 uA (us) | 348 | 420 | 281 |
+| Loop cleared and dark, then enabled with a step to 1 mA (us) | 296 | 456 | 195 |
+| Integrator at its lower rail, 30 uA (us) | 633 | 1011 | 445 |
+| Integrator at its upper rail, 30 uA (us) | 1231 | 1578 | 941 |
+
+The time is the settling within 6 mV of zero at the output. It is slow because the transconductor
+slews 15 nA into 12 pF and because vint starts in the middle of the band where neither sink conducts.
+The loop corrects the mean long before it settles within 6 mV, but a link must allow about 1.6 ms after
+calibration, or after a start from a wound-up integrator, before it relies on a zero threshold.
+
+![Transimpedance with the restore loop](restore_transimpedance.png)
+
+The transimpedance from 1 kHz to 30 GHz with the loop closed at 30 uA, on transistors (the model
+bench's run with the loop running) and from the model, from the CI run of 2026-12-22 at 19:48 UTC. Below the loop's corner
+the response falls at 20 dB a decade.
+
+![Signal strength](rssi.png)
+
+The rssi current and its ratio to the average photocurrent from 50 uA to 1 mA, from the rssi bench's
+first mismatch sample at each corner in the same CI run.
 
 ## Over the crossings
 
@@ -183,20 +264,20 @@ at the ends of the supply and temperature ranges.
 
 | Crossing | MOS, HBT, passives | vdda (V), temperature (C) | zt (dBohm) | bw (GHz) | Rin (ohm) | Noise (uA) | TIA margin (deg) | Trim reach (mV) | Model eye (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| cold_crossed | ss, wcs, bcs | 2.375, -40 | 63.10 | 10.82 | 100.0 | 1.32 | 69.1 | 16.3 | 52.9 |
-| hot_crossed | ff, bcs, wcs | 2.375, 85 | 65.05 | 9.31 | 124.2 | 1.19 | 63.6 | 31.7 | 62.2 |
-| slow_hot | ss, wcs, wcs | 2.375, 85 | 64.45 | 7.83 | 141.0 | 1.25 | 68.1 | 25.0 | 62.9 |
-| fast_hot_low | ff, bcs, bcs | 2.375, 85 | 63.38 | 10.53 | 99.0 | 1.37 | 60.0 | 32.9 | 51.2 |
-| fast_cold | ff, bcs, bcs | 2.625, -40 | 64.00 | 11.01 | 74.8 | 1.24 | 66.1 | 26.0 | 49.7 |
+| cold_crossed | ss, wcs, bcs | 2.375, -40 | 63.10 | 10.86 | 100.0 | 1.33 | 71.6 | 15.7 | 52.9 |
+| hot_crossed | ff, bcs, wcs | 2.375, 85 | 65.05 | 9.22 | 124.2 | 1.19 | 62.1 | 31.2 | 62.1 |
+| slow_hot | ss, wcs, wcs | 2.375, 85 | 64.45 | 7.84 | 141.0 | 1.25 | 69.7 | 24.5 | 62.9 |
+| fast_hot_low | ff, bcs, bcs | 2.375, 85 | 63.38 | 10.53 | 99.0 | 1.37 | 60.8 | 32.3 | 51.2 |
+| fast_cold | ff, bcs, bcs | 2.625, -40 | 64.00 | 11.00 | 74.8 | 1.24 | 66.3 | 25.4 | 49.7 |
 
 The trim reach at the crossings is the smallest of 10 samples. `make crossings` also runs the whole
-receiver once at each crossing, outside CI. On 2026-12-22 it gave 0 bit errors and a residual of 1.00
-to 1.24 mV at every crossing, with power up to 53.5 mW at fast_cold.
+receiver once at each crossing, outside CI. On 2026-12-22 at 20:30 UTC it gave 0 bit errors and a
+residual of 1.00 to 1.24 mV at every crossing, with power up to 54.3 mW at fast_cold.
 
 ## Curves
 
 The plots are made by `make plots` (`model/plots.py`) from the run folder of the CI run of
-2026-12-22, and each one says so in its title. The model bench writes the curves into its run folder
+2026-12-22 at 19:48 UTC, and each one says so in its title. The model bench writes the curves into its run folder
 at each corner, and the transistor eye is read from the top bench's waveform at tt.
 
 ![Transimpedance](transimpedance.png)
@@ -215,7 +296,7 @@ capacitance. Integrated from 10 MHz to 10 GHz it gives the noise row.
 
 The eye at tt on transistors (top bench, 127 bits after calibration) beside the model's eye, the
 model's pulse response superposed over the repeated pattern. Both are without noise. The model gives
-97.1 mV against 94.8 mV on transistors.
+97.1 mV against 94.7 mV on transistors.
 
 ![Edwards-Sinsky factor](stability.png)
 
@@ -242,22 +323,26 @@ on transistors at that corner for comparison.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Model bandwidth (GHz) | 10.32 | 9.97 | 10.68 | | model |
-| Chain bandwidth (GHz) | 10.32 | 9.97 | 10.68 | | extracted |
+| Model bandwidth (GHz) | 10.31 | 9.93 | 10.69 | | model |
+| Chain bandwidth (GHz) | 10.31 | 9.93 | 10.69 | | extracted |
 | Bandwidth error, model against chain (%) | 0.00001 | 0.00003 | 0.000003 | at most 10 | model and extracted |
 | Model transimpedance at 100 MHz (dBohm) | 64.28 | 64.98 | 63.51 | | model |
 | TIA to x / post-amplifier at 100 MHz (dBohm / dB) | 59.39 / 4.88 | 58.23 / 6.74 | 59.74 / 3.77 | | model |
-| Model input noise, 10 MHz to 10 GHz (uA rms) | 1.278 | 1.149 | 1.402 | | model |
-| Chain input noise, 10 MHz to 10 GHz (uA rms) | 1.280 | 1.151 | 1.404 | | extracted |
+| Model input noise, 10 MHz to 10 GHz (uA rms) | 1.280 | 1.151 | 1.405 | | model |
+| Chain input noise, 10 MHz to 10 GHz (uA rms) | 1.282 | 1.152 | 1.407 | | extracted |
 | Output noise sigma, 10 MHz to 29 GHz (mV) | 2.92 | 2.69 | 3.18 | | model |
 | Model eye before noise (mV) | 97.1 | 105.5 | 88.4 | | model |
-| Model eye opening at 1e-12 (% of the swing) | 57.1 | 63.5 | 48.6 | stretch, at least 50 | model |
-| Edwards-Sinsky factor, smallest mu1 | 1.385 | 1.431 | 1.375 | | model, scikit-rf |
+| Model eye opening at 1e-12 (% of the swing) | 57.1 | 63.6 | 48.6 | stretch, at least 50 | model |
+| Restore loop's corner at 30 uA, from the fifth run (kHz) | 10.8 | 13.2 | 5.1 | | model bench, extracted |
+| Baseline wander over 2^20 bits of PRBS31, peak to peak (mV) | 1.15 | 1.50 | 0.59 | | model |
+| Model eye at 1e-12, PRBS31 with the loop's high-pass, threshold at zero (% of the swing) | 55.0 | 61.0 | 47.2 | stretch, at least 50 | model |
+| Edwards-Sinsky factor, smallest mu1 | 1.387 | 1.433 | 1.377 | | model, scikit-rf |
 
 The composition is exact for a linear circuit, because the ladder meets the receiver at `in` alone,
 so the model and the chain agree to a few parts in a million. What the bandwidth row guards is the rest
 of the chain. A photodiode or coil netlist that strays from the specification, or a load that the
-block runs do not see, moves the chain and not the model (the planted coil fault gives 43 to 109 %).
+block runs do not see, moves the chain and not the model (the planted coil fault gives 43 to 107 %). The model's figures are
+from the CI run of 2026-12-22 at 19:48 UTC.
 
 The model's eye is the pulse response of Zt(f) superposed over the repeated PRBS7 pattern at
 10 Gb/s and 60 uA peak to peak, sampled at its best phase with the threshold at the mean. From that
@@ -297,9 +382,12 @@ CI prints:
   141.0 ohm). The design-failure notes give the analysis and three attempts.
 - Peaking (2.09 dB at fast, stretch goal 1.5 dB) and group-delay variation (31.8 ps at fast, stretch
   goal 20 ps) follow the low input resistance at fast.
-- The model eye is 48.6 % at fast and 49.7 % at fast_cold, short of the 50 % stretch goal.
-- Power at fast is 50.0 to 52.6 mW over the 30 samples, above the architecture's 50 mW budget for the
+- The model eye is 48.6 % at fast and 49.7 % at fast_cold, short of the 50 % stretch goal, and the
+  PRBS31 eye with the restore loop's high-pass is 47.2 % at fast and 45.9 to 49.9 % at three crossings.
+- Power at fast is 52.1 to 53.3 mW over the 5 samples, above the architecture's 50 mW budget for the
   worst corner. The specification's limit applies at tt only.
-- The extracted top bench overstates the untrimmed offset, as explained under Offset before and after
+- The restore loop's acquisition takes 0.3 to 1.2 ms at tt (`make acquire`), far longer than the tens
+  of microseconds that the architecture expected. No row bounds it.
+- The extracted calibration bench overstates the untrimmed offset, as explained under Offset before and after
   trim. This is a limit of the sign-off tool's extraction, and `make offset-table` on the schematic
   stands in.
