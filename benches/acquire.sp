@@ -5,7 +5,7 @@ Nukline acquire: restore loop acquisition in a transient, from a cleared loop or
 
 * Case
 * light is the photocurrent in uA. wind 0 starts dark with the loop cleared and steps the light and
-* restore_en at tloop; wind -1 and 1 start lit and enabled with the integrator at its lower or upper rail.
+* restore_en at tloop. wind -1 and 1 start lit and enabled with the integrator at its lower or upper rail.
 .param light=30 wind=0
 
 * Run

@@ -7,7 +7,7 @@ Nukline restore: output mean with the restore loop settled, from the operating p
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* Photodiode and coil; the average photocurrent is a DC drive in uA
+* Photodiode and coil, with the average photocurrent as a DC drive in uA
 Vdrive drive 0 dc 0
 Xpd vdda anode drive photodiode
 Xcoil anode in coil

@@ -4,7 +4,8 @@ Nukline restore PRBS: PRBS7 at 10 Gb/s from the restore loop's settled point, th
 .include photodiode.sp
 .include prbs7_balanced.inc
 
-* Peak to peak photocurrent; a 0-to-peak optical signal has half of it as its average
+* Peak to peak photocurrent
+* A signal from zero to its peak has half of it as its average.
 .param ipp=60u
 .param iavg={ipp/2}
 

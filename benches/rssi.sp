@@ -7,7 +7,7 @@ Nukline rssi: signal-strength current over the average photocurrent, 50 uA to 1 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* Photodiode and coil; the average photocurrent is a DC drive in uA
+* Photodiode and coil, with the average photocurrent as a DC drive in uA
 Vdrive drive 0 dc 0
 Xpd vdda anode drive photodiode
 Xcoil anode in coil
@@ -89,7 +89,7 @@ foreach bit 5 4 3 2 1 0
   end
 end
 
-* Loop running, average photocurrent from 50 uA to 1 mA in steps of 50 uA; the load is 10 kohm
+* Loop running, average photocurrent from 50 uA to 1 mA in steps of 50 uA, into 10 kohm
 * A DC sweep starts each point from the one before, which is much cheaper than an operating point each.
 alter vrestore dc = $high
 dc vdrive 50 1000 50

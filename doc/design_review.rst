@@ -283,7 +283,7 @@ the datasheet.
        small in the signal half's level-shift sink just after the pattern started.
      - The restore loop takes the average out of RF. 500 uA is a gated row, and 1 and 2 mA are stretch
        rows, printed with what they give. Gain control for overload is later work.
-     - Rows restore_overload and restore_overload_eye (stretch); the open items list what they give.
+     - Rows restore_overload and restore_overload_eye (stretch), with what they give in the open items.
    * - 26
      - CI failed on a fresh machine.
      - medium
@@ -307,4 +307,4 @@ the datasheet.
      - The README says so: the agreement checks the photodiode and coil netlists against the
        specification's numbers. The model now also carries the loop's high-pass and reads the PRBS31 eye
        with its baseline wander.
-     - Row model_bw and its planted coil fault; stretch row eye_prbs31.
+     - Row model_bw with its planted coil fault, and the stretch row eye_prbs31.

@@ -22,7 +22,7 @@ EDGE_TIME = 20e-12
 PRBS31_BITS = 2 ** 20
 AVERAGE_CURRENT = 30e-6
 
-# Bits over which a pulse response is taken for the long record; its tail has died out well before
+# Bits over which a pulse response is taken for the long record, well past where its tail has died out
 PULSE_BITS = 256
 
 # Error rate 1e-12: the eye closes by Q = 7.03 noise sigmas on each side of the threshold

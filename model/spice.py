@@ -201,14 +201,25 @@ def restore_deck(environment):
               "Xpd vdda anode drive photodiode",
               "Xcoil anode in coil"]
     lines += receiver(restore=True)
-    # A failed operating point would leave the AC run on whatever state ngspice fell back to.
+    lines += ["", "* The loop's operating point can need more than the default 100 Newton iterations.",
+              ".option itl1=500"]
+    # A failed operating point must stop the run, not fall back to a transient one. It still makes a
+    # plot, one without vectors, so the point is good only when its outputs are there.
     return lines + control([
+        "optran 1 1 1 0 0 0",
         "save outp outn",
         "set previous = $curplot",
         "op",
+        "set good = 0",
         "strcmp unchanged $curplot $previous",
-        "if $unchanged = 0",
+        "if $unchanged ne 0",
+        "  if length(v(outp)) > 0",
+        "    set good = 1",
+        "  end",
+        "end",
+        "if $good = 0",
         '  echo "error: the operating point did not converge"',
+        "  quit",
         "end",
         "let mean = (v(outp) - v(outn)) * 1000",
         'echo "note: output mean $&mean mV with the loop running"',

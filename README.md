@@ -290,9 +290,10 @@ package that the specification names, and it is served.
 | Calibration logic | rtl/cal_logic.sv | clk rst_n cmp code[5:0] swap cmp_en done clip restore_en | |
 
 The currents are those each block is sized for. The dc bench (`make dc`, schematic, tt, 2026-12-22)
-gives 16.0 mA from vdda in all, before the restore loop, which adds 0.30 mA with the loop cleared. The analog top joins each loop's break ports (`afe`), and also exists with them open (`afe_open`) for the
-loop and restore_ac benches. Kit standard cells on vddd buffer every logic signal between the logic and the analog
-blocks. The benches are in `benches/`, with the photodiode model (150 fF, 10 ohm, 10 nA dark current)
+gives 16.0 mA from vdda in all, before the restore loop, which adds 0.30 mA with the loop cleared.
+The analog top joins each loop's break ports (`afe`), and also exists with them open (`afe_open`) for
+the loop and restore_ac benches. Kit standard cells on vddd buffer every logic signal between the logic
+and the analog blocks. The benches are in `benches/`, with the photodiode model (150 fF, 10 ohm, 10 nA dark current)
 and the generated PRBS7 drive. `measure/` holds the eye, bit-error and phase-margin measurements that
 the benches run after ngspice, and `tests/` their unit tests.
 
@@ -358,15 +359,15 @@ sample and corner, below the 1.5 V that npn13G2 allows. The bias transistor, who
 1.5 V above its emitter at fast, is an npn13G2v.
 
 The settled state takes hundreds of microseconds to reach (the transconductor slews 15 nA into 12 pF),
-with the logic clock running, so no CI bench can wait for it. The restore benches therefore take it from an
-operating point: the code is found by the dark calibration's successive-approximation search, one
+with the logic clock running, so no CI bench can wait for it. The restore benches therefore take it from an operating
+point: the code is found by the dark calibration's successive-approximation search, one
 operating point a bit (the comparator's own offset, which the logic cancels by swapping, is left out),
 then restore_en goes high through the kit's buffer and the average photocurrent is a DC drive. Each
 bench fails when an operating point does not converge.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| restore | dark calibration, then the loop at 30 uA and 1 mA; a calibration with 30 uA on, then the loop at 10 uA and dark | mean_30u_mv, mean_1m_mv, mean_lit_10u_mv, mean_lit_dark_mv (magnitudes) |
+| restore | dark calibration, then the loop at 30 uA and 1 mA, and a calibration with 30 uA on, then the loop at 10 uA and dark | mean_30u_mv, mean_1m_mv, mean_lit_10u_mv, mean_lit_dark_mv (magnitudes) |
 | restore_ac | AC at the operating point (30 uA or 1 mA): Zt from 1 kHz to 30 GHz with the loop closed, the loop gain broken between vint and vsplit, and the input noise | corner_khz, pm_restore_deg, zt_dbohm, bw_ghz, in_rms_ua |
 | restore_prbs | PRBS7 at 10 Gb/s from the settled point, the drive's mean equal to the DC current, threshold at zero | bit_errors, eye_mv, mean_mv |
 | rssi | dark calibration, then the loop from 50 uA to 1 mA | rssi_error_pct, the worst of abs(I(rssi)/I - 0.1)/0.1 |
@@ -524,8 +525,8 @@ CI run of 2026-12-22 at 19:48 UTC (see CPU budget) gave SIGNOFF PASS with these 
 | Differential transimpedance at 100 MHz, extracted (dBohm, at least 60) | 64.28 | 64.98 | 63.51 |
 | Planted layout fault | caught by LVS (xsig and xdum shorted) | | |
 
-In the CI run of 2026-12-22 at 19:48 UTC the extraction gave 722 fF of wiring in total. On the nodes that set the bandwidth and the loop margins it
-is as follows. The figures count the kit cells' own terminal metal and the coupling inside a cell. On x
+In the CI run of 2026-12-22 at 19:48 UTC the extraction gave 722 fF of wiring in total. On the nodes
+that set the bandwidth and the loop margins it is as follows. The figures count the kit cells' own terminal metal and the coupling inside a cell. On x
 the cells alone give about 3.6 fF (1.15 fF on the cascode's collector, 0.28 fF on each of the eight unit
 bases and 0.2 fF on RC's pin), and on col about 3.2 fF, so the wires we draw add about 5.5 fF on x and
 4.3 to 4.8 fF on col.
@@ -613,7 +614,6 @@ restore bench about 23 (15 runs, and 15 more for its planted fault), restore_prb
 benches 3 to 12, the model about 30 a corner with its PRBS31 eye, and the core's DRC, LVS and extraction
 about 10 seconds.
 
-The restore loop's 48 HBTs added about 40 % to every run of the analog top (82 against 58 CPU-seconds
-for the top bench at tt with the block left out). Two earlier CI runs
-that day, before the calibration bench and the rssi bench's DC sweep, took 1931 and 2195 s, so the
+The restore loop's 48 units in its sinks and copy added about 40 % to every run of the analog top (82
+against 58 CPU-seconds for the top bench at tt with the block left out). Two earlier CI runs that day, before the calibration bench and the rssi bench's DC sweep, took 1931 and 2195 s, so the
 rows on 30 samples and with bench currents moved to the calibration bench, which stops before the PRBS.

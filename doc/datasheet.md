@@ -22,11 +22,13 @@ One beta-multiplier with a start-up circuit biases every block.
  photodiode ---[ coil 3 nH ]--- in ---> TIA, signal half --- x ---+
                                 |                                 +--> Cherry-Hooper --+--> outp, outn
               DAC, 6 bit -------+                                 |    post-amplifier  |
-                                |                                 |                    v
- 150 fF replica --------------- ind --> TIA, dummy half ---- x ---+   swap gates, StrongARM
+   restore sinks A (in), B (ind)+                                 |                    +--> restore loop
+                                |                                 |                    |    --> sinks, rssi
+ 150 fF replica --------------- ind --> TIA, dummy half ---- x ---+                    v
+                                                                      swap gates, StrongARM
                                                                                        |
  beta-multiplier bias --> every block          calibration logic <--- cmp -------------+
-                                               ---> code[5:0], swap, cmp_en
+                                               ---> code[5:0], swap, cmp_en, restore_en
 ```
 
 ## Pins
@@ -187,7 +189,7 @@ negative. Both sinks are off while restore_en is low. rssi is a unit-for-unit co
 and divided by ten in a PMOS mirror, sourced into a resistor to vss. The block draws 0.30 mA from vdda
 at tt, and the copy as much again as sink A carries.
 
-The loop's state takes tens of microseconds to settle, so its rows take it from an operating point: the
+The loop takes hundreds of microseconds to settle, so its rows take its state from an operating point: the
 code of a dark calibration (found by a successive-approximation search of operating points, without
 the comparator's offset), restore_en high and the average photocurrent as DC. The PRBS runs start from
 that point with a drive whose mean equals the DC current, and the decision threshold is zero.
@@ -366,9 +368,9 @@ fast Liberty corners and a 5 % derate on cells and nets.
 | Outputs unknown after reset | 0 | 0 | RTL, Icarus |
 | Done after reset release | 17 cycles, 679 ns worst case | at most 1 us | RTL, Icarus |
 | Routing violations | 0 | 0 | routed, OpenROAD |
-| Setup / hold slack at slow (ns) | 7.751 / 0.326 | at least 0 | routed, OpenSTA |
-| Setup / hold slack at fast (ns) | 8.956 / 0.110 | at least 0 | routed, OpenSTA |
-| Standard cells, without fill | 202 | | routed, OpenROAD |
+| Setup / hold slack at slow (ns) | 7.747 / 0.3045 | at least 0 | routed, OpenSTA |
+| Setup / hold slack at fast (ns) | 8.954 / 0.0998 | at least 0 | routed, OpenSTA |
+| Standard cells, without fill | 203 | | routed, OpenROAD |
 
 The cosimulated top bench runs the same RTL through ngspice's d_cosim at every corner and sample, and
 completes the calibration in 670 ns.
@@ -383,7 +385,7 @@ CI prints:
 - Peaking (2.09 dB at fast, stretch goal 1.5 dB) and group-delay variation (31.8 ps at fast, stretch
   goal 20 ps) follow the low input resistance at fast.
 - The model eye is 48.6 % at fast and 49.7 % at fast_cold, short of the 50 % stretch goal, and the
-  PRBS31 eye with the restore loop's high-pass is 47.2 % at fast and 45.9 to 49.9 % at three crossings.
+  PRBS31 eye with the restore loop's high-pass is 47.2 % at fast and 46.0 to 49.9 % at three crossings.
 - Power at fast is 52.1 to 53.3 mW over the 5 samples, above the architecture's 50 mW budget for the
   worst corner. The specification's limit applies at tt only.
 - The restore loop's acquisition takes 0.3 to 1.2 ms at tt (`make acquire`), far longer than the tens
