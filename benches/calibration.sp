@@ -24,11 +24,12 @@ Cloadn outn 0 50f
 Rrssi rssi 0 10k
 
 * Bench clock and reset
-* Reset is released at 220 ns rather than at 500 ns as in the top bench, because the operating point
-* already holds the receiver settled. The release keeps the top bench's 30 ns to the next clock edge.
+* Reset is released at 100 ns rather than at 500 ns as in the top bench, because the receiver settles
+* from its operating point within 50 ns (0.01 mV). The release keeps the top bench's 30 ns to the next
+* clock edge.
 Vclock clocksource 0 PULSE(0 {vddd} 10n 100p 100p 19.9n 40n)
 Rclock clocksource clk 50
-Vreset resetsource 0 PWL(0 0 220n 0 220.1n {vddd})
+Vreset resetsource 0 PWL(0 0 100n 0 100.1n {vddd})
 Rreset resetsource rst_n 50
 
 * Calibration logic
@@ -40,24 +41,24 @@ set num_threads=1
 save v(outp) v(outn) v(vddd) v(done) v(clip) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 * The run stops after the window that the trimmed offset averages.
-tran 5p 1.011u 0 500p
+tran 5p 891n 0 500p
 
 * Offsets, before reset release (code 32) and after calibration
 let vdiff = v(outp) - v(outn)
-meas tran untrimmed avg vdiff from=160n to=210n
-meas tran logic_supply find v(vddd) at=100n
+meas tran untrimmed avg vdiff from=50n to=95n
+meas tran logic_supply find v(vddd) at=50n
 let half = logic_supply / 2
 meas tran done_at when v(done)=$&half rise=1
 let trim_from = done_at + 40n
-meas tran trimmed avg vdiff from=$&trim_from to=1010n
+meas tran trimmed avg vdiff from=$&trim_from to=890n
 let code_sum = v(code5)*32 + v(code4)*16 + v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0)
-meas tran code_volts find code_sum at=1010n
-meas tran clip_volts find v(clip) at=1010n
+meas tran code_volts find code_sum at=890n
+meas tran clip_volts find v(clip) at=890n
 
 * Both offsets are judged as magnitudes, and the untrimmed one is also printed with its sign.
 let offset_untrimmed_signed_mv = untrimmed * 1000
 let offset_untrimmed_mv = abs(untrimmed) * 1000
-let cal_time_ns = (done_at - 220n) * 1e9
+let cal_time_ns = (done_at - 100n) * 1e9
 let offset_trimmed_mv = abs(trimmed) * 1000
 let final_code = code_volts / logic_supply
 print offset_untrimmed_mv offset_untrimmed_signed_mv offset_trimmed_mv cal_time_ns final_code

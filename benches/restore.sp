@@ -9,6 +9,10 @@ Vddd vddd 0 {vddd}
 
 * Photodiode and coil, with the average photocurrent as a DC drive in uA
 Vdrive drive 0 dc 0
+
+* Photocurrent through calibration in uA, 0 for a dark calibration
+.param light=0
+.csparam light={light}
 Xpd vdda anode drive photodiode
 Xcoil anode in coil
 
@@ -69,89 +73,94 @@ set high = "$&high"
 
 * Calibration as the logic runs it, loop cleared: a successive-approximation search on the sign of the
 * output, one operating point a bit. The comparator's own offset, which the logic cancels by
-* swapping, is left out. Run dark, then with 30 uA on through it.
-foreach light 0 30
-  alter vdrive dc = $light
-  alter vrestore dc = 0
-  foreach bit 5 4 3 2 1 0
+* swapping, is left out. A dark calibration is followed by the loop at 30 uA and 1 mA, a lit one by
+* the loop at 10 uA and dark.
+set light = "$&light"
+alter vdrive dc = $light
+alter vrestore dc = 0
+foreach bit 5 4 3 2 1 0
+  alter vcode$bit dc = 0
+end
+foreach bit 5 4 3 2 1 0
+  alter vcode$bit dc = $high
+  op
+  set good = 0
+  strcmp unchanged $curplot $previous
+  if $unchanged ne 0
+    if length(v(outp)) > 0
+      set good = 1
+    end
+  end
+  if $good = 0
+    set failed = 1
+  end
+  set previous = $curplot
+  let output = v(outp) - v(outn)
+  if output < 0
     alter vcode$bit dc = 0
   end
-  foreach bit 5 4 3 2 1 0
-    alter vcode$bit dc = $high
-    op
-    set good = 0
-    strcmp unchanged $curplot $previous
-    if $unchanged ne 0
-      if length(v(outp)) > 0
-        set good = 1
-      end
-    end
-    if $good = 0
-      set failed = 1
-    end
-    set previous = $curplot
-    let output = v(outp) - v(outn)
-    if output < 0
-      alter vcode$bit dc = 0
-    end
+end
+let code = 0
+foreach bit 5 4 3 2 1 0
+  let level = @vcode$bit[dc]
+  let code = code * 2
+  if level > 0
+    let code = code + 1
   end
-  let code = 0
-  foreach bit 5 4 3 2 1 0
-    let level = @vcode$bit[dc]
-    let code = code * 2
-    if level > 0
-      let code = code + 1
-    end
-  end
-  set code$light = "$&code"
+end
+set code = "$&code"
 
-  * Loop running at each average photocurrent, in uA
-  alter vrestore dc = $high
-  if $light = 0
-    set currents = ( 30 1000 )
-  else
-    set currents = ( 10 0 )
+* Loop running at each average photocurrent, in uA
+alter vrestore dc = $high
+if $light = 0
+  set currents = ( 30 1000 )
+else
+  set currents = ( 10 0 )
+end
+foreach current $currents
+  alter vdrive dc = $current
+  op
+  set good = 0
+  strcmp unchanged $curplot $previous
+  if $unchanged ne 0
+    if length(v(outp)) > 0
+      set good = 1
+    end
   end
-  foreach current $currents
-    alter vdrive dc = $current
-    op
-    set good = 0
-    strcmp unchanged $curplot $previous
-    if $unchanged ne 0
-      if length(v(outp)) > 0
-        set good = 1
-      end
-    end
-    if $good = 0
-      set failed = 1
-    end
-    set previous = $curplot
-    let mean = (v(outp) - v(outn)) * 1000
-    set mean$light$current = "$&mean"
-    let ratio = v(rssi) / 10k / ($current * 1u + 1e-12)
-    set rssi$light$current = "$&ratio"
-    if $current = 1000
-      let vcesink = v(in) - v(xafe.xtop.xrestore.sinka)
-      let vcecopy = v(xafe.xtop.xrestore.copy) - v(xafe.xtop.xrestore.copyemit)
-      let vcecascode = v(xafe.xtop.xrestore.mirror) - v(xafe.xtop.xrestore.copy)
-      echo "note: VCE at 1 mA of sink A $&vcesink V, of the copy $&vcecopy V, of its cascode $&vcecascode V"
-    end
+  if $good = 0
+    set failed = 1
+  end
+  set previous = $curplot
+  let mean = (v(outp) - v(outn)) * 1000
+  set mean$current = "$&mean"
+  let ratio = v(rssi) / 10k / ($current * 1u + 1e-12)
+  set rssi$current = "$&ratio"
+  if $current = 1000
+    let vcesink = v(in) - v(xafe.xtop.xrestore.sinka)
+    let vcecopy = v(xafe.xtop.xrestore.copy) - v(xafe.xtop.xrestore.copyemit)
+    let vcecascode = v(xafe.xtop.xrestore.mirror) - v(xafe.xtop.xrestore.copy)
+    echo "note: VCE at 1 mA of sink A $&vcesink V, of the copy $&vcecopy V, of its cascode $&vcecascode V"
   end
 end
 
 * Figures, each only from operating points that converged
 if $failed = 0
-  let mean_30u = abs($mean030)
-  let mean_1m = abs($mean01000)
-  let mean_lit_10u = abs($mean3010)
-  let mean_lit_dark = abs($mean300)
-  echo "mean_30u_mv = $&mean_30u"
-  echo "mean_1m_mv = $&mean_1m"
-  echo "mean_lit_10u_mv = $&mean_lit_10u"
-  echo "mean_lit_dark_mv = $&mean_lit_dark"
-  echo "note: dark code $code0, code with 30 uA through calibration $code30"
-  echo "note: signed means (mV) $mean030 at 30 uA, $mean01000 at 1 mA, $mean3010 and $mean300 at 10 uA and dark after a lit calibration"
-  echo "note: rssi over the photocurrent $rssi030 at 30 uA, $rssi01000 at 1 mA"
+  if $light = 0
+    let mean_30u = abs($mean30)
+    let mean_1m = abs($mean1000)
+    echo "mean_30u_mv = $&mean_30u"
+    echo "mean_1m_mv = $&mean_1m"
+    echo "note: dark code $code"
+    echo "note: signed means (mV) $mean30 at 30 uA, $mean1000 at 1 mA"
+    echo "note: rssi over the photocurrent $rssi30 at 30 uA, $rssi1000 at 1 mA"
+  else
+    let mean_lit_10u = abs($mean10)
+    let mean_lit_dark = abs($mean0)
+    echo "mean_lit_10u_mv = $&mean_lit_10u"
+    echo "mean_lit_dark_mv = $&mean_lit_dark"
+    echo "note: code with $light uA through calibration $code"
+    echo "note: signed means (mV) $mean10 at 10 uA and $mean0 dark"
+  end
 else
   echo "error: an operating point did not converge"
 end

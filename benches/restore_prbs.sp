@@ -8,6 +8,7 @@ Nukline restore PRBS: PRBS7 at 10 Gb/s from the restore loop's settled point, th
 * A signal from zero to its peak has half of it as its average.
 .param ipp=60u
 .param iavg={ipp/2}
+.csparam ipp={ipp}
 
 * Supplies
 Vdda vdda 0 {vdd}
@@ -131,8 +132,14 @@ set settled = "$&settled"
 * PRBS7 from 0.5 ns, 127 bits and 1 ns of tail at the average
 * The transient finds its own starting point in the same circuit, so its first point must be the
 * settled operating point. A transient that stops early leaves a short plot, which is counted too.
+* Above 500 uA peak to peak the signal half's level-shift sink saturates on the ones, and at fast the
+* time step collapses there unless it is held to 2 ps, so the overload runs hold it there.
 if $failed = 0
-  tran 5p 14.3n
+  if ipp > 600u
+    tran 5p 14.3n 0 2p
+  else
+    tran 5p 14.3n
+  end
   set good = 0
   strcmp unchanged $curplot $previous
   if $unchanged ne 0

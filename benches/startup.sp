@@ -33,7 +33,9 @@ Rclk clk 0 100
 Rrestore restore_en 0 100
 Ccmp cmp 0 5f
 
-.option method=gear reltol=1e-4
+* ngspice's default tolerance is ample for a ratio judged to 5 %. At the 1e-4 of the other benches the
+* 10 ns ramp took minutes, on steps of a few picoseconds while the bias was still off.
+.option method=gear
 .control
 set num_threads=1
 save v(xafe.xtop.xbias.reference)

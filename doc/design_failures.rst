@@ -355,3 +355,17 @@ is only partly steered, vint crosses the band where both sinks are off before li
 wound integrator first travels back across the split's range. The loop's rows are met, so the fix is
 open: a clamp on vint at the edges of the split's range and a transconductor whose tail grows with its
 input would shorten it without moving the corner.
+
+**Overload run stopped at fast.** In the CI run of 2026-12-22 at 21:37 UTC the PRBS run at 2 mA peak to
+peak at fast stopped at 7.9 ns with a time step too small in the signal half's level-shift sink, which
+saturates on the ones at that amplitude (the run of 19:48 UTC had completed it). Runs above 500 uA peak
+to peak now hold the time step to 2 ps, and all six overload runs complete with no bit errors (1084 mV
+of eye at fast and 2 mA, ``signoff sim`` of restore_prbs, extracted core).
+
+**Layout build not repeatable.** The layout script joined each spine to its channels in the order of a
+Python set of names, which follows the interpreter's string hashing, and the GDS carried the time of
+writing. Two builds of the same sources gave files with the same shapes in another order. The
+extracted netlist was the same, but a build could not be compared with another byte for byte. The
+channels are now taken in sorted order and the GDS is written without timestamps, so three builds
+with different hash seeds gave the same file.
+

@@ -591,7 +591,7 @@ class Core:
         for net, x in spines:
             ys = [self.lane(channel, net)[0] for channel in channels[net]]
             self.draw.metal(4, Box(x - WIRE / 2, min(ys) - 0.2, x + WIRE / 2, max(ys) + 0.2), net)
-            for channel in channels[net]:
+            for channel in sorted(channels[net]):
                 self.draw.cut(3, x, self.lane(channel, net)[0])
                 self.lane_points[(channel, net)].append(x)
         self.ring_inner = content + 1.0 + max(len(edge["left"]), len(edge["right"])) * EDGE_PITCH + 0.6
@@ -695,7 +695,10 @@ class Core:
         for layer, text, x, y in self.draw.labels:
             top.shapes(self.layout.layer(*layer)).insert(pya.DText(text, x, y))
         OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(OUTPUT))
+        # No timestamps, so that the same sources give the same file
+        options = pya.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(str(OUTPUT), options)
         box = self.outline
         print(f"{OUTPUT}: {box.width:.1f} x {box.height:.1f} um, {len(self.devices)} devices")
 

@@ -164,7 +164,7 @@ and at code 63 on 30 samples), the residual offset on those same 30 samples, and
 clip output with 15 uA pushed into or drawn from the input. Peaking and group-delay variation are stretch
 rows. A sample number gives the same mismatch draw in every deck, so the trim and calibration benches
 see the same 30 circuits. The calibration bench is the top bench's receiver and logic, dark, run up to
-the end of calibration with reset released at 220 ns instead of 500 ns, because these rows need no
+the end of calibration with reset released at 100 ns instead of 500 ns, because these rows need no
 PRBS. It gives the same residuals as the top bench (1.9151 mV with 15 uA drawn out at tt in both).
 
 The restore loop's rows are the project's own too, each at every corner: the output mean at 30 uA and
@@ -359,15 +359,15 @@ sample and corner, below the 1.5 V that npn13G2 allows. The bias transistor, who
 1.5 V above its emitter at fast, is an npn13G2v.
 
 The settled state takes hundreds of microseconds to reach (the transconductor slews 15 nA into 12 pF),
-with the logic clock running, so no CI bench can wait for it. The restore benches therefore take it from an operating
-point: the code is found by the dark calibration's successive-approximation search, one
+with the logic clock running, so no CI bench can wait for it. The restore benches therefore take it
+from an operating point. The code is found by the calibration's successive-approximation search, one
 operating point a bit (the comparator's own offset, which the logic cancels by swapping, is left out),
 then restore_en goes high through the kit's buffer and the average photocurrent is a DC drive. Each
 bench fails when an operating point does not converge.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| restore | dark calibration, then the loop at 30 uA and 1 mA, and a calibration with 30 uA on, then the loop at 10 uA and dark | mean_30u_mv, mean_1m_mv, mean_lit_10u_mv, mean_lit_dark_mv (magnitudes) |
+| restore | a dark calibration, then the loop at 30 uA and 1 mA (mean_30u_mv, mean_1m_mv), or with light=30 a calibration with 30 uA on, then the loop at 10 uA and dark (mean_lit_10u_mv, mean_lit_dark_mv) | the four means, as magnitudes |
 | restore_ac | AC at the operating point (30 uA or 1 mA): Zt from 1 kHz to 30 GHz with the loop closed, the loop gain broken between vint and vsplit, and the input noise | corner_khz, pm_restore_deg, zt_dbohm, bw_ghz, in_rms_ua |
 | restore_prbs | PRBS7 at 10 Gb/s from the settled point, the drive's mean equal to the DC current, threshold at zero | bit_errors, eye_mv, mean_mv |
 | rssi | dark calibration, then the loop from 50 uA to 1 mA | rssi_error_pct, the worst of abs(I(rssi)/I - 0.1)/0.1 |
