@@ -27,7 +27,7 @@ calibration logic is SystemVerilog cosimulated in ngspice.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-22 at 19:48 UTC (see CPU budget), which ran `signoff run`
+The figures below come from the CI run of 2026-12-22 at 22:57 UTC (see CPU budget), which ran `signoff run`
 on each configuration in `signoff/`. The ac, noise, loop, calibration, trim, top and restore benches
 simulate the drawn core as Magic extracts it (capacitance only), with the bias block, the DAC, the
 comparator, the restore loop and the coil from their schematics; signoff's tables call such a mix
@@ -48,7 +48,7 @@ worst-case resistors, capacitors and HBTs, vddd 1.08 V) and fast (ff, 2.625 V, 8
 | TIA loop phase margin, worst crossing, signal / dummy half (deg) | at least 50 | 63.7 / 87.2 | 74.0 / 92.3 | 57.0 / 82.2 |
 | Post-amplifier loop phase margin, differential (deg) | at least 50 | 98.3 | 94.1 | 101.1 |
 | Bias current after a 10 ns or 10 us supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
-| Untrimmed output offset over 30 samples (mV) | reported | -23.3 to 39.9 | -23.4 to 41.9 | -23.9 to 39.3 |
+| Untrimmed output offset over 30 samples (mV) | reported | -23.3 to 39.9 | -23.3 to 41.9 | -23.9 to 39.3 |
 | Trim reach, smallest over 30 samples (mV) | at least 10 (project row) | 25.9 | 18.3 | 31.6 |
 | Residual offset after calibration, worst of 30 samples (mV) | at most 6 | 1.51 | 1.59 | 1.41 |
 | Residual offset with 15 uA pushed in / drawn out (mV), clip output | at most 6, clip low | 0.30 / 1.92, 0 | 0.89 / 1.13, 0 | 1.00 / 1.38, 0 |
@@ -72,7 +72,7 @@ worst-case resistors, capacitors and HBTs, vddd 1.08 V) and fast (ff, 2.625 V, 8
 | Bit errors, PRBS7 60 uA peak to peak on 30 uA, threshold at zero, 5 samples | 0 | 0 | 0 | 0 |
 | Bit errors, 500 uA peak to peak on 250 uA, threshold at zero | 0 | 0 | 0 | 0 |
 | Vertical eye at a zero threshold, 60 uA peak to peak, no mismatch (mV) | at least 30 at tt | 96.5 | | |
-| Bit errors / eye (mV), 1 mA and 2 mA peak to peak, threshold at zero | stretch | 0 / 1063, 0 / 967 | 0 / 886, 0 / 558 | 0 / 1128, 0 / 1097 |
+| Bit errors / eye (mV), 1 mA and 2 mA peak to peak, threshold at zero | stretch | 0 / 1068, 0 / 968 | 0 / 889, 0 / 558 | 0 / 1134, 0 / 1084 |
 | rssi ratio error, 50 uA to 1 mA, worst of 30 samples (%) | at most 10 | 6.67 | 5.68 | 7.94 |
 | Model eye at 1e-12, PRBS31 over 2^20 bits with the loop's high-pass, threshold at zero (%) | stretch, at least 50 | 55.0 | 61.0 | 47.2 |
 
@@ -339,7 +339,11 @@ divided by ten in a PMOS mirror and sourced into the user's resistor to vss. Wha
 of the units' emitter areas in sink and copy. Each unit's 10 % area error is a Vbe error of about
 2.6 mV, 7 % of the 38 mV that a unit has across VT and the shared resistor at 50 uA, and 16 units a side
 bring that to about 2.4 % for the ratio. While restore_en is low, clear pulls vint to the split's
-reference, so both sinks are off during reset and calibration, and the loop is always enabled from that state.
+reference, so both sinks are off during reset and calibration, and the loop is always enabled from that
+state. At power-up the reference's 5.6 uA charges Cint through the clear switch, so vint and the
+reference rise together and the split stays balanced. In a start-up run at slow after a 10 ns supply
+ramp (outside CI, 8 us, extracted core and restore block schematic) both reached their 0.874 V about
+4 us after the ramp, and the output stayed within 1 mV of zero throughout.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -354,7 +358,7 @@ spread over corners comes mostly from the split. The restore block draws 0.30 mA
 the copy adds as much current again as sink A carries, 30 uA at the benchmark signal.
 
 The restore bench prints the VCE of sink A, of the copy and of the copy's cascode at 1 mA. In the CI
-run of 2026-12-22 at 19:48 UTC they were 0.59 to 0.65, 0.42 to 0.49 and 0.49 to 1.03 V over every
+run of 2026-12-22 at 22:57 UTC they were 0.59 to 0.65, 0.42 to 0.49 and 0.49 to 1.03 V over every
 sample and corner, below the 1.5 V that npn13G2 allows. The bias transistor, whose collector sits near
 1.5 V above its emitter at fast, is an npn13G2v.
 
@@ -517,7 +521,7 @@ drives the extracted core from the photodiode model and the coil, with its loops
 block and offset DAC at code 32, the idle comparator and 50 fF on each output. It also plants a layout
 fault (`tests/faults/follower_base_on_neighbour.patch`), a base stub of a dummy follower unit that lands
 on the signal unit beside it. The core is 167.1 x 166.2 um, and `signoff run signoff/core.toml` in the
-CI run of 2026-12-22 at 19:48 UTC (see CPU budget) gave SIGNOFF PASS with these results:
+CI run of 2026-12-22 at 22:57 UTC (see CPU budget) gave SIGNOFF PASS with these results:
 
 | Check or row | tt | slow | fast |
 |---|---|---|---|
@@ -525,7 +529,7 @@ CI run of 2026-12-22 at 19:48 UTC (see CPU budget) gave SIGNOFF PASS with these 
 | Differential transimpedance at 100 MHz, extracted (dBohm, at least 60) | 64.28 | 64.98 | 63.51 |
 | Planted layout fault | caught by LVS (xsig and xdum shorted) | | |
 
-In the CI run of 2026-12-22 at 19:48 UTC the extraction gave 722 fF of wiring in total. On the nodes
+In the CI run of 2026-12-22 at 22:57 UTC the extraction gave 722 fF of wiring in total. On the nodes
 that set the bandwidth and the loop margins it is as follows. The figures count the kit cells' own terminal metal and the coupling inside a cell. On x
 the cells alone give about 3.6 fF (1.15 fF on the cascode's collector, 0.28 fF on each of the eight unit
 bases and 0.2 fF on RC's pin), and on col about 3.2 fF, so the wires we draw add about 5.5 fF on x and
@@ -604,16 +608,21 @@ core, which is what nproc reports inside signoff's run, and in the `make flow` r
 ## CPU budget
 
 The whole of `.ci/run` on a clean clone, with an empty HOME, `../shared` beside it and matplotlib not
-installed beforehand, took 1618 s (27.0 minutes) of wall time on 8 cores in the CI run of 2026-12-22 at
-19:48 UTC. It ended SIGNOFF PASS for the core, and SIGNOFF OPEN for the front end and the crossings with
-only the items of `signoff/pending` open. `make test` runs the three configurations and the unit tests
-side by side. Most of the time is the circuit with the calibration logic: 16 top runs of about 80
-CPU-seconds and 96 calibration runs of about 50 on the extracted core with the restore loop, within the
-3 CPU-minutes allowed for one run. The rssi bench takes about 14 CPU-seconds a run (90 runs), the
-restore bench about 23 (15 runs, and 15 more for its planted fault), restore_prbs about 30, the other
-benches 3 to 12, the model about 30 a corner with its PRBS31 eye, and the core's DRC, LVS and extraction
-about 10 seconds.
+installed beforehand, took 1639 s (27.3 minutes) of wall time and 201 CPU-minutes on 8 cores in the CI
+run of 2026-12-22 at 22:57 UTC. It ended SIGNOFF PASS for the core, and SIGNOFF OPEN for the front end
+and the crossings with only the items of `signoff/pending` open. `make test` runs the three
+configurations and the unit tests side by side. Most of the time is the circuit with the calibration
+logic on the extracted core with the restore loop: 96 calibration runs of about 58 s each, and 16 top
+runs of 80 to 234 s, which start together with the crossings and share the cores with them. The rssi
+bench takes about 15 s a run (90 runs), the restore bench about 16 (30 runs, and 15 more for its planted
+fault), restore_prbs about 29 and 51 for the overload runs, the trim bench about 5, the other benches 10
+to 40, the model about 30 a corner with its PRBS31 eye, and the core's DRC, LVS and extraction about
+30 seconds.
 
 The restore loop's 48 units in its sinks and copy added about 40 % to every run of the analog top (82
-against 58 CPU-seconds for the top bench at tt with the block left out). Two earlier CI runs that day, before the calibration bench and the rssi bench's DC sweep, took 1931 and 2195 s, so the
-rows on 30 samples and with bench currents moved to the calibration bench, which stops before the PRBS.
+against 58 CPU-seconds for the top bench at tt with the block left out). Two earlier CI runs that day,
+before the calibration bench and the rssi bench's DC sweep, took 1931 and 2195 s, so the rows on 30
+samples and with bench currents moved to the calibration bench, which stops before the PRBS. The same
+benches then took 1618 s at 19:48 UTC and 2068 s at 21:37 UTC, which shows how much the machine's
+speed varies between runs. The second of these spent about 1200 s of its runs on the start-up bench,
+whose 10 ns ramps took up to 463 s each at a tolerance of 1e-4 and take under 30 s at ngspice's default.

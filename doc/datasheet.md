@@ -113,7 +113,7 @@ cmp_en fall and done stays low until the next reset.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of 2026-12-22 at 19:48 UTC, `signoff run` on `signoff/nukline.toml`, at
+Every figure below comes from the CI run of 2026-12-22 at 22:57 UTC, `signoff run` on `signoff/nukline.toml`, at
 the three corners: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C, worst-case rsil, rppd, cmim and HBTs,
 vddd 1.08 V) and fast (ff, 2.625 V, 85 C, best case, vddd 1.32 V). Min and max are the extremes over
 the three corners, with the corner that gives each, and typ is tt. Source says what was simulated.
@@ -159,11 +159,11 @@ The specification limits power at tt alone, where it is 41.0 mW with the restore
 The calibration bench (the top bench's receiver and logic, dark, up to the end of calibration)
 calibrates each of 30 fixed-seed mismatch samples at every corner. A sample number gives the same
 mismatch draw in the trim and calibration benches, so the trim reach and the residual below belong to
-the same 30 circuits. The figures are from the CI run of 2026-12-22 at 19:48 UTC.
+the same 30 circuits. The figures are from the CI run of 2026-12-22 at 22:57 UTC.
 
 | Figure, 30 samples | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Untrimmed offset, range (mV) | -23.3 to 39.9 | -23.4 to 41.9 | -23.9 to 39.3 | reported | extracted, calibration |
+| Untrimmed offset, range (mV) | -23.3 to 39.9 | -23.3 to 41.9 | -23.9 to 39.3 | reported | extracted, calibration |
 | Untrimmed offset, sigma (mV) | 16.2 | 16.2 | 16.8 | reported | extracted, calibration |
 | Untrimmed offset, sigma with every unit drawn apart (mV) | 9.9 | 9.6 | 10.4 | reported | schematic, `make offset-table`, before the restore loop |
 | Trim reach, smallest (mV) | 25.9 | 18.3 | 31.6 | at least 10, project row | extracted, trim |
@@ -211,7 +211,7 @@ that point with a drive whose mean equals the DC current, and the decision thres
 | Bit errors, threshold at zero | 500 uA pp on 250 uA | 0 | 0 | 0 | | 0 | extracted, restore_prbs |
 | Vertical eye, threshold at zero | 60 uA pp, no mismatch | | 96.5 | | mV | at least 30 at tt | extracted, restore_prbs |
 | Bit errors, threshold at zero | 1 mA and 2 mA pp | 0 | 0 | 0 | | stretch | extracted, restore_prbs |
-| Vertical eye, threshold at zero | 2 mA pp | 558 (slow) | 967 | 1097 (fast) | mV | stretch, reported | extracted, restore_prbs |
+| Vertical eye, threshold at zero | 2 mA pp | 558 (slow) | 968 | 1084 (fast) | mV | stretch, reported | extracted, restore_prbs |
 | rssi over the average photocurrent | | | 0.1 | | A/A | | design |
 | rssi ratio error, 50 uA to 1 mA | worst of 30 samples | 5.68 (slow) | 6.67 | 7.94 (fast) | % | at most 10 | extracted, rssi |
 
@@ -250,7 +250,7 @@ calibration, or after a start from a wound-up integrator, before it relies on a 
 ![Transimpedance with the restore loop](restore_transimpedance.png)
 
 The transimpedance from 1 kHz to 30 GHz with the loop closed at 30 uA, on transistors (the model
-bench's run with the loop running) and from the model, from the CI run of 2026-12-22 at 19:48 UTC. Below the loop's corner
+bench's run with the loop running) and from the model, from the CI run of 2026-12-22 at 22:57 UTC. Below the loop's corner
 the response falls at 20 dB a decade.
 
 ![Signal strength](rssi.png)
@@ -279,7 +279,7 @@ residual of 1.00 to 1.24 mV at every crossing, with power up to 54.3 mW at fast_
 ## Curves
 
 The plots are made by `make plots` (`model/plots.py`) from the run folder of the CI run of
-2026-12-22 at 19:48 UTC, and each one says so in its title. The model bench writes the curves into its run folder
+2026-12-22 at 22:57 UTC, and each one says so in its title. The model bench writes the curves into its run folder
 at each corner, and the transistor eye is read from the top bench's waveform at tt.
 
 ![Transimpedance](transimpedance.png)
@@ -344,7 +344,7 @@ The composition is exact for a linear circuit, because the ladder meets the rece
 so the model and the chain agree to a few parts in a million. What the bandwidth row guards is the rest
 of the chain. A photodiode or coil netlist that strays from the specification, or a load that the
 block runs do not see, moves the chain and not the model (the planted coil fault gives 43 to 107 %). The model's figures are
-from the CI run of 2026-12-22 at 19:48 UTC.
+from the CI run of 2026-12-22 at 22:57 UTC.
 
 The model's eye is the pulse response of Zt(f) superposed over the repeated PRBS7 pattern at
 10 Gb/s and 60 uA peak to peak, sampled at its best phase with the threshold at the mean. From that
