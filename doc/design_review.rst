@@ -283,7 +283,8 @@ the datasheet.
        small in the signal half's level-shift sink just after the pattern started.
      - The restore loop takes the average out of RF. 500 uA is a gated row, and 1 and 2 mA are stretch
        rows, printed with what they give. Gain control for overload is later work.
-     - Rows restore_overload and restore_overload_eye (stretch), with what they give in the open items.
+     - Rows restore_overload and restore_overload_eye (stretch), whose figures the README and the
+       datasheet give.
    * - 26
      - CI failed on a fresh machine.
      - medium
