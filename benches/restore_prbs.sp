@@ -124,7 +124,7 @@ if $failed = 0
       set failed = 2
     end
     let start_error = abs(v(outp)[0] - v(outn)[0] - $settled)
-    if start_error > 100u
+    if start_error > 10u
       set failed = 3
     end
   end
