@@ -10,7 +10,7 @@ XMbias pbias pbias vdda vdda sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=8
 * Reference for the split, one Vbe and a little
 XMref vref pbias vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5.6 uA
 XRref vref refdiode vss rppd w=0.5u l=38u $ 20 kohm, lifts the split's inputs clear of vss at hot
-XQref refdiode refdiode vss vss npn13G2 Nx=1
+XQref refdiode refdiode vss vss npn13G2 Nx=1 $ the Vbe under the 20 kohm
 XCref vref vss cap_cmim w=10u l=10u $ 150 fF
 
 * Sense
@@ -34,7 +34,7 @@ XCint vint vss cap_cmim w=89.4u l=89.4u $ 12 pF
 * calibration, which trims its current into the DAC.
 XMclearpull clear pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 1 uA
 XMclearen clear restore_en vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ vddd of gate drive is plenty against 1 uA
-XMclear vint clear vref vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMclear vint clear vref vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ least size, as it only holds vint at vref
 
 * Split
 * A degenerated PMOS pair steers its tail between the two drive nodes. Each node has a sink a little
@@ -45,7 +45,7 @@ XRsplit taila tailb vss rhigh w=1u l=5.9u $ 8 kohm
 XMsplita drivea vsplit taila taila sg13_hv_pmos w=60u l=1u ng=6 as=11.9p ad=10.2p ps=73.72u pd=62.04u $ wide, for the headroom at slow
 XMsplitb driveb vref tailb tailb sg13_hv_pmos w=60u l=1u ng=6 as=11.9p ad=10.2p ps=73.72u pd=62.04u
 XMfloor nfloor pbias vdda vdda sg13_hv_pmos w=66u l=2u ng=1 as=22.44p ad=22.44p ps=132.68u pd=132.68u $ 86 uA, a tenth more than a tail
-XMfloordiode nfloor nfloor vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMfloordiode nfloor nfloor vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ l=4u for matching between the two floors
 XMfloora drivea nfloor vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMfloorb driveb nfloor vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XRdrivea drivea vss vss rhigh w=0.5u l=25.7u $ 70 kohm
@@ -94,7 +94,7 @@ XQsinkb13 ind baseb sinkb vss npn13G2 Nx=1
 XQsinkb14 ind baseb sinkb vss npn13G2 Nx=1
 XQsinkb15 ind baseb sinkb vss npn13G2 Nx=1
 XQsinkb16 ind baseb sinkb vss npn13G2 Nx=1
-XRsinkb sinkb vss vss rppd w=8u l=7.7u
+XRsinkb sinkb vss vss rppd w=8u l=7.7u $ as sink A's
 
 * Signal strength
 * A copy of sink A, unit for unit, cascoded so that it sees about the VCE of sink A, then divided by ten.
@@ -115,11 +115,11 @@ XQcopy13 copy basea copyemit vss npn13G2 Nx=1
 XQcopy14 copy basea copyemit vss npn13G2 Nx=1
 XQcopy15 copy basea copyemit vss npn13G2 Nx=1
 XQcopy16 copy basea copyemit vss npn13G2 Nx=1
-XRcopy copyemit vss vss rppd w=8u l=7.7u
-XQcascode mirror cascbase copy vss npn13G2 Nx=4
+XRcopy copyemit vss vss rppd w=8u l=7.7u $ as sink A's, so the copy matches it
+XQcascode mirror cascbase copy vss npn13G2 Nx=4 $ four emitters keep its Vbe small at 1 mA, so the copy's VCE stays near sink A's
 XMcascref cascbase pbias vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5.6 uA
 XRcascref cascbase cascmid vss rppd w=0.5u l=57.7u $ 30 kohm, lifts the copy's collector near the level of in
-XQcascref1 cascmid cascmid cascref2 vss npn13G2 Nx=1
+XQcascref1 cascmid cascmid cascref2 vss npn13G2 Nx=1 $ with the next, two Vbe under the cascode's base
 XQcascref2 cascref2 cascref2 vss vss npn13G2 Nx=1
 
 * Mirror, ten to one

@@ -369,3 +369,9 @@ extracted netlist was the same, but a build could not be compared with another b
 channels are now taken in sorted order and the GDS is written without timestamps, so three builds
 with different hash seeds gave the same file.
 
+**Start-up bench slow.** With the restore block in the analog top, the start-up bench's 10 ns supply
+ramps took up to 463 s each in the CI run of 2026-12-22 at 21:37 UTC, on steps of a few picoseconds
+while the bias was still off and the input wandered by millivolts. The bench judges a ratio to 5 %, so
+it now runs at ngspice's default tolerance instead of 1e-4, and the six runs at tt, slow and fast took
+8 s together with the same ratio of 1.000 (``signoff sim`` of startup, extracted core).
+

@@ -60,7 +60,7 @@ worst-case resistors, capacitors and HBTs, vddd 1.08 V) and fast (ff, 2.625 V, 8
 | Model eye opening at 1e-12, share of the swing (%), model | stretch, at least 50 | 57.1 | 63.6 | 48.6 |
 | Smallest Edwards-Sinsky factor mu1 of the coil and TIA, 10 MHz to 30 GHz, model | reported | 1.387 | 1.433 | 1.377 |
 
-| Figure, restore loop | Limit | tt | slow | fast |
+| Figure, restore loop, extracted core with the restore block's schematic | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Output mean at 30 uA / 1 mA, worst of 5 samples (mV) | at most 6 | 2.11 / 2.15 | 2.09 / 2.12 | 2.09 / 2.14 |
 | Output mean at 10 uA / dark after a calibration with 30 uA on, worst of 5 samples (mV) | at most 6 | 2.00 / 2.00 | 1.97 / 1.97 | 1.99 / 1.99 |
@@ -290,7 +290,7 @@ package that the specification names, and it is served.
 | Calibration logic | rtl/cal_logic.sv | clk rst_n cmp code[5:0] swap cmp_en done clip restore_en | |
 
 The currents are those each block is sized for. The dc bench (`make dc`, schematic, tt, 2026-12-22)
-gives 16.0 mA from vdda in all, before the restore loop, which adds 0.30 mA with the loop cleared.
+gives 16.0 mA from vdda in all, before the restore loop, which is sized for 0.30 mA more.
 The analog top joins each loop's break ports (`afe`), and also exists with them open (`afe_open`) for
 the loop and restore_ac benches. Kit standard cells on vddd buffer every logic signal between the logic
 and the analog blocks. The benches are in `benches/`, with the photodiode model (150 fF, 10 ohm, 10 nA dark current)
@@ -354,7 +354,7 @@ ramp (outside CI, 8 us, extracted core and restore block schematic) both reached
 The loop's corner is Gm Zt gm_s/(2 pi C) times the split's gain, where gm_s is the sinks'
 transconductance. The sinks' transconductance grows with the current while the split's gain falls as it
 steers further, so the corner at 1 mA is two to seven times the corner at 30 uA, and the
-spread over corners comes mostly from the split. The restore block draws 0.30 mA from vdda at tt, and
+spread over corners comes mostly from the split. The restore block is sized for 0.30 mA from vdda at tt, and
 the copy adds as much current again as sink A carries, 30 uA at the benchmark signal.
 
 The restore bench prints the VCE of sink A, of the copy and of the copy's cascode at 1 mA. In the CI

@@ -186,7 +186,7 @@ and steers a PMOS pair's tail into one of two drive nodes. Each drive reaches a 
 units over a shared 250 ohm emitter resistor through 20 kohm and 3 pF: sink A takes the average
 photocurrent out of `in`, and sink B takes current out of the dummy input when the output's mean is
 negative. Both sinks are off while restore_en is low. rssi is a unit-for-unit copy of sink A, cascoded
-and divided by ten in a PMOS mirror, sourced into a resistor to vss. The block draws 0.30 mA from vdda
+and divided by ten in a PMOS mirror, sourced into a resistor to vss. The block is sized for 0.30 mA from vdda
 at tt, and the copy as much again as sink A carries.
 
 The loop takes hundreds of microseconds to settle, so its rows take its state from an operating point: the
