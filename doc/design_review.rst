@@ -309,3 +309,10 @@ the datasheet.
        specification's numbers. The model now also carries the loop's high-pass and reads the PRBS31 eye
        with its baseline wander.
      - Row model_bw with its planted coil fault, and the stretch row eye_prbs31.
+   * - 29
+     - The 15 uA calibration rows were printed among 30-sample figures.
+     - medium
+     - They run without mismatch. With mismatch, a large positive offset clips at code 63 with 15 uA
+       pushed in.
+     - Marked "no mismatch"; calibrate dark.
+     - Datasheet and README.

@@ -51,7 +51,7 @@ worst-case resistors, capacitors and HBTs, vddd 1.08 V) and fast (ff, 2.625 V, 8
 | Untrimmed output offset over 30 samples (mV) | reported | -23.3 to 39.9 | -23.3 to 41.9 | -23.9 to 39.3 |
 | Trim reach, smallest over 30 samples (mV) | at least 10 (project row) | 25.9 | 18.3 | 31.6 |
 | Residual offset after calibration, worst of 30 samples (mV) | at most 6 | 1.51 | 1.59 | 1.41 |
-| Residual offset with 15 uA pushed in / drawn out (mV), clip output | at most 6, clip low | 0.30 / 1.92, 0 | 0.89 / 1.13, 0 | 1.00 / 1.38, 0 |
+| Residual offset with 15 uA pushed in / drawn out, no mismatch (mV), clip output | at most 6, clip low | 0.30 / 1.92, 0 | 0.89 / 1.13, 0 | 1.00 / 1.38, 0 |
 | Calibration time after reset release (ns) | at most 1000 | 670 | 670 | 670 |
 | Bit errors on 127 bits of PRBS7, every sample | 0 | 0 | 0 | 0 |
 | Vertical eye, threshold at the mean, no mismatch at tt, 5 samples elsewhere (mV) | at least 30 at tt | 94.7 | 102.0 to 104.2 | 85.7 to 87.4 |
@@ -161,11 +161,12 @@ failed is in `signoff/pending`.
 Beside the locked rows, `signoff/nukline.toml` holds rows of the project's own that ease nothing: the
 input resistance window (85 to 115 ohm), the trim reach (the output at least 10 mV past zero at code 0
 and at code 63 on 30 samples), the residual offset on those same 30 samples, and the residual offset and
-clip output with 15 uA pushed into or drawn from the input. Peaking and group-delay variation are stretch
-rows. A sample number gives the same mismatch draw in every deck, so the trim and calibration benches
-see the same 30 circuits. The calibration bench is the top bench's receiver and logic, dark, run up to
-the end of calibration with reset released at 100 ns instead of 500 ns, because these rows need no
-PRBS. It gives the same residuals as the top bench (1.9151 mV with 15 uA drawn out at tt in both).
+clip output with 15 uA pushed into or drawn from the input, without mismatch. Peaking and group-delay
+variation are stretch rows. A sample number gives the same mismatch draw in every deck, so the trim
+and calibration benches see the same 30 circuits. The calibration bench is the top bench's receiver
+and logic, dark, run up to the end of calibration with reset released at 100 ns instead of 500 ns,
+because these rows need no PRBS. It gives the same residuals as the top bench (1.9151 mV with 15 uA
+drawn out at tt in both).
 
 The restore loop's rows are the project's own too, each at every corner: the output mean at 30 uA and
 1 mA and after a calibration with 30 uA on (5 samples), the low-frequency corner and the loop's margin

@@ -168,8 +168,6 @@ the same 30 circuits. The figures are from the CI run of 2026-12-22 at 22:57 UTC
 | Untrimmed offset, sigma with every unit drawn apart (mV) | 9.9 | 9.6 | 10.4 | reported | schematic, `make offset-table`, before the restore loop |
 | Trim reach, smallest (mV) | 25.9 | 18.3 | 31.6 | at least 10, project row | extracted, trim |
 | Residual after calibration, worst (mV) | 1.51 | 1.59 | 1.41 | at most 6 | extracted, calibration |
-| Residual with 15 uA pushed in / drawn out (mV) | 0.30 / 1.92 | 0.89 / 1.13 | 1.00 / 1.38 | at most 6, project row | extracted, calibration |
-| Clip with 15 uA pushed in or drawn out | 0 | 0 | 0 | 0, project row | extracted, calibration |
 
 The trim reach is how far the DAC can push the output past zero, the smaller of the output at code 0
 and minus the output at code 63. The extracted core shows a larger sigma than the schematic because
@@ -177,6 +175,18 @@ Magic merges the four unit transistors of Q3 and of the post-amplifier's pairs i
 the kit's mismatch model then gives a single draw. The schematic figure, with every unit drawing its
 own mismatch, is the one to expect from silicon. The trim rows are met on the pessimistic extraction
 as well.
+
+The same bench also calibrates with 15 uA pushed into or drawn from the input throughout, on the
+circuit without mismatch only (same run):
+
+| Figure, no mismatch | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| Residual with 15 uA pushed in / drawn out (mV) | 0.30 / 1.92 | 0.89 / 1.13 | 1.00 / 1.38 | at most 6, project row | extracted, calibration |
+| Clip with 15 uA pushed in or drawn out | 0 | 0 | 0 | 0, project row | extracted, calibration |
+
+With mismatch, a sample with a large positive offset runs the search to code 63 when 15 uA is pushed
+in during calibration, so clip is asserted and the residual is above 6 mV. Calibrate with the
+photodiode dark.
 
 ## Restore loop and signal strength
 
