@@ -204,7 +204,7 @@ Review of the restore loop
 With every row met on the extracted core, the landed design was measured once more as a link would use
 it, and the architecture gained a restore loop that removes the average photocurrent and reports it on
 rssi. Findings 19 to 23 come from a reviewer who read the specification and the changed architecture,
-by hand calculation and without simulation. Findings 24 to 28 come from measuring the landed design and
+by hand calculation and without simulation. Findings 24 to 29 come from measuring the landed design and
 running its CI on a fresh machine. No limit of the specification was eased. The covering rows are those
 of ``signoff/nukline.toml`` and ``signoff/crossings.toml``, and their figures are in the README and
 the datasheet.
